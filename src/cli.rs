@@ -1,0 +1,1 @@
+pub fn run(_args: Vec<String>) -> i32 { 0 }

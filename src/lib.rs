@@ -1,0 +1,14 @@
+//! Yamuk: a generator of double-height asynchronous handshake cells for SKY130.
+
+pub mod cdl;
+pub mod cli;
+pub mod gds;
+pub mod instance;
+pub mod lef;
+pub mod mag;
+pub mod model;
+pub mod netlist;
+pub mod realise;
+pub mod spec;
+pub mod template;
+pub mod util;
