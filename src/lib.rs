@@ -8,6 +8,7 @@ pub mod lef;
 pub mod mag;
 pub mod model;
 pub mod netlist;
+pub mod rails;
 pub mod realise;
 pub mod spec;
 pub mod template;
