@@ -1,0 +1,64 @@
+# Yamuk cell library
+
+CELLS := c2_1
+
+PYTHON3 ?= python3.11
+CARGO ?= cargo
+JOBS ?= $(shell nproc)
+
+PYTHON := .venv/bin/python
+YAMUK := target/release/yamuk
+STAGE := bash .ci/stage
+SITE_LEF := build/lef/yamuk_double.lef
+GDS := $(CELLS:%=build/gds/yamuk__%.gds)
+LEF := $(CELLS:%=build/lef/yamuk__%.lef)
+
+.PHONY: all setup library check tests cargo-test python-test rails FORCE
+
+all:
+	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
+	@$(STAGE) "solve, prove and draw" 10 $(MAKE) --no-print-directory -j$(JOBS) library
+
+check: all
+	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
+	@$(STAGE) "signoff run" 25 signoff run signoff/yamuk.toml; status=$$?; cat signoff/pending; exit $$status
+
+# set-up
+setup: .venv/.installed $(YAMUK) $(SITE_LEF)
+
+.venv/.installed: solve/requirements.txt
+	$(PYTHON3) -m venv .venv
+	$(PYTHON) -m pip install --quiet -r solve/requirements.txt
+	touch $@
+
+# Cargo decides what to rebuild, so it runs every time. Cells are rebuilt only
+# when the binary really changed.
+$(YAMUK): FORCE
+	$(CARGO) build --release --locked
+
+$(SITE_LEF): $(YAMUK)
+	$(YAMUK) site --out $@
+
+# cells, one yamuk process each
+library: $(GDS) $(LEF)
+
+build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) .venv/.installed
+	$(YAMUK) build $< --out build
+
+# tests, in this order
+tests: cargo-test python-test rails
+
+cargo-test:
+	$(CARGO) test --release --locked
+
+python-test: .venv/.installed
+	@if find solve/tests -name 'test_*.py' 2>/dev/null | grep -q .; then \
+		$(PYTHON) -m pytest -q solve/tests; \
+	else \
+		echo "solve/tests holds no Python tests yet"; \
+	fi
+
+rails: $(CELLS:%=rails-%)
+
+rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
+	$(YAMUK) rails $^ yamuk__$*
