@@ -1,0 +1,98 @@
+Design review findings
+======================
+
+The plan of Yamuk was read by three reviewers who had no part in it, and each finding came with a failing case. Their report is *Design review of the architecture*, which holds findings R1 to R8 in its section "Serious" and R9 to R13 in its section "Minor". We keep this table so that every finding points at the fix we made and at the test or run that catches it if it comes back. Where that test is not built yet the row says so, and the item stands on signoff/pending until it is.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two gates 0.46 µm apart in the core of c2_1 each need a 0.27 µm poly pad in the one npc channel, which leaves 0.19 µm against poly.2's 0.21 µm. The old model had no pad position, so z3 could prove a width that no legal drawing has.
+     - serious
+     - Every gate contact is a model object (centred, shifted, or joined to a neighbour of the same net by a poly bar) that keeps poly.2 and li.3 and blocks horizontal tracks k = 2 to 4 and 9 to 11.
+     - signoff drc on c2_1 in ``make check``. The folded output fingers of c2_4 are not built yet.
+   * - R2
+     - An nfet_01v8 of w = 0.36 µm stops ngspice with "could not find a valid modelname", and Magic extracts it as special_nfet_01v8, so LVS against the CDL fails.
+     - serious
+     - 0.42 µm is the floor. A width from 0.36 up to 0.42 µm is written as special_nfet_01v8, and anything narrower is refused with the file, the device and the width.
+     - Not built yet: a generator test that refuses 0.35 µm, and a cell case with a 0.36 µm device through LVS and an ngspice operating point.
+   * - R3
+     - The weak-feedback keeper of c2r_1 could not be overwritten. With SN at VDD/2 and Q high, the two-high hvt pfet stack gives only 0.56 of the keeper's current at tt, 0.71 at ss and 0.17 at the skewed section at −40 °C, so Q never returns to 0.
+     - serious
+     - c2r_1 is the static majority core with a RESET_B nfet at the foot of the pull-down and a RESET_B pfet across SN, so nothing fights. Its Q-gated branch is the keeper, measured with Q held at its old rail.
+     - Not built yet: the keeper bench behind the locked rows keeper_snm, keeper_snm_mismatch and keeper_hold, and signoff logic on c2r_1.
+   * - R4
+     - The flow's remove_buffers deleted all four matched delays in front of a latch, and the routed check still passed. OpenSTA also finds c2_1 and c2_2 equivalent, so repair can swap them.
+     - serious
+     - set_dont_touch on every delay and yamuk instance from PRE_FLOORPLAN_TCL, an own check that the final ODB holds exactly the netlist's instances, and an own check of the bundling margin at tt and ss.
+     - Not built yet: both own checks of the block and the fault that deletes one delay cell.
+   * - R5
+     - One ngspice process per arc and corner loads the models 56 times at about 8 s each, and with the transients the stage needs 8.8 minutes on two cores against a budget of 8.
+     - serious
+     - One ngspice session per cell and corner that loops over arcs and points, with only the FET part of libs.tech/combined (0.25 s to load). Every stage prints its time against its budget.
+     - The stage times that ``make`` and ``make check`` print in CI. The characterisation stage itself is not built yet.
+   * - R6
+     - On a 0.23 µm slot grid c2_1 takes 5 sites (12.51 µm², 1.25 times maj3_1), where the kit's own geometry fits its three columns a band in 4 sites (10.01 µm²).
+     - serious
+     - Column order is abstract in the model, positions are integers on the 5 nm grid at the rule distances, and only the cell width is rounded up to whole sites.
+     - The z3 minimality proof at every cell build. The CP-SAT cross-check and the area table against maj3_1 are not built yet.
+   * - R7
+     - At handover under load, G1 is still falling through the filter nfet when G2 rises. The peak of min(G1, G2) is 9.2% of VDD at 10 fF and 17.8% at 20 fF at tt, and 12.8% at 10 fF at the skewed section at 100 °C. The planned bench tested acquisition only.
+     - serious
+     - The overlap bench also hands the grant over in both orders at the grants' max_capacitance, and the output stage is sized or buffered until every corner and section passes. The datasheet states the threshold with its load.
+     - Not built yet: mutex2_1 and the bench behind the locked rows mutex_overlap and mutex_overlap_mismatch.
+   * - R8
+     - The keeper ratio is worst at the skewed section at −40 °C, and the mutex handover fails at the other skew while tt and ss pass. The installed sf section holds the fast nfet, against its comment (a 0.65 µm nfet gives 327, 295 and 264 µA in sf, tt and fs).
+     - serious
+     - sf and fs corners with no Liberty, at 1.60 and 1.95 V and −40 and 100 °C, for the mutex and keeper rows. The sections are chosen by measured current.
+     - The locked corner list, held by signoff lock. The measurement that picks the fast-nfet section is not built yet.
+   * - R9
+     - From idle, R1 = R2 = 1 turns on both NAND pull-downs and then both pull-ups, and the filter pfet's source is a latch node, which a pull-up expression cannot state.
+     - minor
+     - A spec can declare a pass device from a named node, and a race vector with the next states it may reach.
+     - Not built yet: the spec check on mutex2_1.
+   * - R10
+     - With poly.2 dropped from the SMT writer, z3 and CP-SAT disagreed and the build stopped before drawing, so signoff saw a crash or an old GDS instead of a DRC error.
+     - minor
+     - The drawing depends on z3's solution and unsat proof alone, and the CP-SAT agreement is a gated step of its own.
+     - Not built yet: the fault entry, which must fail drc and the agreement.
+   * - R11
+     - Yosys in the flow reads every Liberty with ``read_liberty -unit_delay -wb -ignore_miss_func`` and stops on a statetable output written as ``function : "IQ"``, which OpenSTA accepts.
+     - minor
+     - Outputs use state_function.
+     - Not built yet: the block flow, which reads lib/\*.lib that way in every CI run.
+   * - R12
+     - Two one-output UDPs that read each other's grant both see the other low when R1 and R2 rise in one time step, so gate-level simulation shows G1 = G2 = 1. signoff logic moves one input at a time and does not see it.
+     - minor
+     - One model for both grants with a stated tie rule that drives both to x.
+     - Not built yet: the test with simultaneous requests.
+   * - R13
+     - The kit's deck wants li.5 (0.08 µm), m1.5 (0.06 µm) and via.5a (0.085 µm) on two opposite sides, and flagged a licon with 0.08 µm on the left and top only.
+     - minor
+     - The rule table states these enclosures on opposite sides.
+     - signoff drc on c2_1 in ``make check``, and on every further cell once it is built.
+
+Second review
+-------------
+
+A second reading of the plan found two cases that it did not cover yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Status
+   * - lctl4_1 needs a RESET_B pin, built on the c2r_1 core, that forces ROUT = 0, AIN = 0 and EN = 1.
+     - Not built yet, on the pending list.
+   * - The mutex overlap bench must load each grant at zero and at max_capacitance in all four combinations and report the worst, for the mismatch samples too.
+     - Not built yet, on the pending list.

@@ -1,0 +1,28 @@
+# Yamuk
+
+Yamuk is a library of asynchronous handshake cells for SKY130 (C-elements and a mutex), together with the Rust generator that draws it. A cell starts as a short TOML spec in cells/. The generator writes its CDL, states the transistor placement and in-cell routing as a constraint model, solves it with z3 for the least width in sites and proves that width minimal. It then draws the GDS, Magic and LEF views. Every cell is double height (5.44 µm) on its own site, yamuk_double, and is placed in ordinary sky130_fd_sc_hd rows next to the kit's cells.
+
+## Building
+
+Two commands build and check the library from the top of the tree:
+
+```sh
+make         # builds the default library into build/
+make check   # runs the tests and sign-off
+```
+
+`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell named in CELLS in the Makefile. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. `make check` runs cargo test, the Python tests in solve/tests, the rail test of every built cell and `signoff run signoff/yamuk.toml`, then prints signoff/pending. Every stage prints its time against its budget in minutes.
+
+## Tools
+
+| tool | note |
+|---|---|
+| Rust 1.95 | cargo and rustc |
+| Python 3.11 with venv | z3-solver and pytest, pinned in solve/requirements.txt |
+| SKY130 PDK | in $PDK_ROOT |
+| Magic, Netgen, KLayout | run by signoff for DRC, extraction and LVS |
+| signoff | the sign-off command |
+
+## Sign-off
+
+The library is signed off only when the last line of `signoff run signoff/yamuk.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, which is not a sign-off. The specification's part, signoff/yamuk.limits.toml, is a locked copy and must never be edited here.
