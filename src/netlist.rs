@@ -44,3 +44,15 @@ pub struct Netlist {
 
 pub const PREFIX: &str = "yamuk__";
 pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET_MODEL: &str = "sky130_fd_pr__pfet_01v8_hvt";
+/// Model of an nfet from 0.36 up to 0.42 µm wide, where the kit's nfet_01v8 has
+/// no bin at L = 0.15 µm. Magic extracts such a device under this name.
+pub const SPECIAL_NFET_MODEL: &str = "sky130_fd_pr__special_nfet_01v8";
+
+impl Netlist {
+    pub fn is_port(&self, net: &str) -> bool {
+        self.ports.iter().any(|port| port.name == net)
+    }
+}

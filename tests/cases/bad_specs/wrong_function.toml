@@ -1,0 +1,14 @@
+name = "c2_1"
+inputs = ["A", "B"]
+outputs = ["Q"]
+state = "Q = A&B | Q&(A|B)"
+
+[[stage]]
+output = "SN"
+pull_down = "A*(B + Q)"
+pull_up = "A + B*Q"
+
+[[stage]]
+output = "Q"
+pull_down = "SN"
+pull_up = "SN"
