@@ -4,6 +4,7 @@ pub mod cdl;
 pub mod cli;
 pub mod gds;
 pub mod instance;
+pub mod layout;
 pub mod lef;
 pub mod mag;
 pub mod model;
