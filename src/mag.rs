@@ -10,9 +10,9 @@ use crate::util::{format_um, write_atomic};
 pub const UNIT_NM: i64 = 5;
 
 /// Section order of a Magic file, which is the order of the types in the tech file.
-const ORDER: [&str; 21] = [
+const ORDER: [&str; 17] = [
     "nwell", "pwell", "nmos", "scnmos", "pmos", "scpmos", "scpmoshvt", "pmoshvt", "ndiff", "pdiff", "ndiffc",
-    "pdiffc", "psubdiff", "nsubdiff", "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1",
+    "pdiffc", "poly", "polycont", "locali", "viali", "metal1",
 ];
 
 /// Drawn layers that Magic has no type for. It generates them from the device types on GDS
@@ -136,12 +136,13 @@ fn paint(layout: &Layout) -> Result<Vec<(&'static str, Rect)>, String> {
             None
         };
 
-        // implant decides the polarity of diffusion, the well where there is none or both
+        // The implant decides the polarity of diffusion, the well where there is none or both.
+        // Diffusion of its own well's polarity is a tap, which sky130 draws on 65/44 and the
+        // layout has no layer for, so it is refused rather than written as a Magic tap type.
         let p_type = if psdm[cell] != nsdm[cell] { psdm[cell] } else { nwell[cell] };
-        let tap = p_type != nwell[cell];
         active[cell] = match (diff[cell], poly[cell], licon[cell]) {
+            (true, _, _) if p_type != nwell[cell] => return Err(format!("tap diffusion at {}", at())),
             (true, true, true) => return Err(format!("licon on a gate at {}", at())),
-            (true, true, false) if tap => return Err(format!("poly across a tap at {}", at())),
             (true, true, false) => Some(match (p_type, standard[cell], hvtp[cell]) {
                 (false, true, _) => "scnmos",
                 (false, false, _) => "nmos",
@@ -150,15 +151,11 @@ fn paint(layout: &Layout) -> Result<Vec<(&'static str, Rect)>, String> {
                 (true, false, true) => "pmoshvt",
                 (true, false, false) => "pmos",
             }),
-            (true, false, contact) => Some(match (p_type, tap, contact) {
-                (false, false, false) => "ndiff",
-                (true, false, false) => "pdiff",
-                (false, false, true) => "ndiffc",
-                (true, false, true) => "pdiffc",
-                (true, true, false) => "psubdiff",
-                (false, true, false) => "nsubdiff",
-                (true, true, true) => "psubdiffcont",
-                (false, true, true) => "nsubdiffcont",
+            (true, false, contact) => Some(match (p_type, contact) {
+                (false, false) => "ndiff",
+                (true, false) => "pdiff",
+                (false, true) => "ndiffc",
+                (true, true) => "pdiffc",
             }),
             (false, true, contact) => Some(if contact { "polycont" } else { "poly" }),
             (false, false, true) => return Err(format!("licon on neither diffusion nor poly at {}", at())),
@@ -327,5 +324,7 @@ mod tests {
         assert!(off_grid.contains("off the 5 nm grid"), "{off_grid}");
         let stray = to_text(&cell(vec![shape(Layer::Licon, 0, 0, 170, 170)])).unwrap_err();
         assert!(stray.contains("licon on neither diffusion nor poly at (0.0, 0.0) um"), "{stray}");
+        let tap = to_text(&cell(vec![shape(Layer::Psdm, 0, 0, 460, 460), shape(Layer::Diff, 145, 145, 315, 315)]));
+        assert!(tap.unwrap_err().contains("tap diffusion at (0.145, 0.145) um"));
     }
 }
