@@ -13,7 +13,7 @@ const LIBRARY: &str = "yamuk";
 
 /// Writes the cell as the one top structure of a library with a 1 nm database unit.
 pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
-    let bytes = to_bytes(layout)?;
+    let bytes = to_bytes(layout).map_err(|e| format!("{}: {e}", layout.cell))?;
     write_atomic(path, &bytes).map_err(|e| format!("{}: cannot write GDS: {e}", path.display()))
 }
 
@@ -49,7 +49,7 @@ pub fn to_bytes(layout: &Layout) -> Result<Vec<u8>, String> {
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.structs.push(cell);
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| format!("cannot encode GDS of {}: {e}", layout.cell))?;
+    library.write(&mut bytes).map_err(|e| format!("cannot encode GDS: {e}"))?;
     Ok(bytes)
 }
 

@@ -16,7 +16,7 @@ const SITE_WIDTH_NM: i64 = 460;
 const SITE_HEIGHT_NM: i64 = 5440;
 
 pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
-    let text = to_text(layout)?;
+    let text = to_text(layout).map_err(|e| format!("{}: {e}", layout.cell))?;
     write_atomic(path, text.as_bytes()).map_err(|e| format!("{}: cannot write LEF: {e}", path.display()))
 }
 
@@ -65,12 +65,16 @@ fn abstract_of(layout: &Layout) -> Result<LefMacro, String> {
     // pins, with the metal each one takes
     let mut pinned: Vec<(Layer, Rect)> = Vec::new();
     for pin in &layout.pins {
-        let (layer, rects) = port_of(layout, pin)?;
+        let (layer, rects) = port_of(layout, pin);
         if rects.is_empty() {
-            return Err(format!("{}: PIN {} has no {layer} to put in its PORT", layout.cell, pin.name));
+            return Err(format!("PIN {} has no {layer} to put in its PORT", pin.name));
         }
-        if layer == "li1" || layer == "met1" {
-            let metal = if layer == "li1" { Layer::Li1 } else { Layer::Met1 };
+        let metal = match layer {
+            "li1" => Some(Layer::Li1),
+            "met1" => Some(Layer::Met1),
+            _ => None,
+        };
+        if let Some(metal) = metal {
             pinned.extend(rects.iter().map(|rect| (metal, *rect)));
         }
         cell.pins.push(lef_pin(pin, layer, &rects)?);
@@ -92,7 +96,7 @@ fn abstract_of(layout: &Layout) -> Result<LefMacro, String> {
 
 /// The layer and rectangles of a pin's PORT: li1 of its net for a signal, the met1 rails of
 /// its net for VGND and VPWR, and the wells for the bodies as the kit draws them.
-fn port_of(layout: &Layout, pin: &Pin) -> Result<(&'static str, Vec<Rect>), String> {
+fn port_of(layout: &Layout, pin: &Pin) -> (&'static str, Vec<Rect>) {
     let of_net = |layer: Layer| {
         layout
             .on(layer)
@@ -101,7 +105,7 @@ fn port_of(layout: &Layout, pin: &Pin) -> Result<(&'static str, Vec<Rect>), Stri
     };
     let wells = || layout.on(Layer::Nwell).map(|shape| shape.rect);
 
-    Ok(match (pin.name.as_str(), pin.usage) {
+    match (pin.name.as_str(), pin.usage) {
         ("VPB", _) => ("nwell", wells().collect()),
         ("VNB", _) => {
             let outline = Rect::new(0, 0, layout.width, layout.height);
@@ -111,7 +115,7 @@ fn port_of(layout: &Layout, pin: &Pin) -> Result<(&'static str, Vec<Rect>), Stri
         (_, PinUse::Power | PinUse::Ground) => {
             ("met1", of_net(Layer::Met1).filter(|rect| rect.x0 <= 0 && rect.x1 >= layout.width).collect())
         }
-    })
+    }
 }
 
 fn lef_pin(pin: &Pin, layer: &str, rects: &[Rect]) -> Result<LefPin, String> {
