@@ -31,6 +31,8 @@ pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
 }
 
 pub fn to_text(layout: &Layout) -> Result<String, String> {
+    // Timestamp 0 keeps the file the same from build to build. Magic only notes on loading
+    // that the cell has none.
     let mut text = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
 
     // paint
