@@ -19,7 +19,6 @@ class SolveError(Exception):
 
 def solver(rlimit):
     z3.set_param("parallel.enable", False)
-    z3.set_param("threads", 1)
     s = z3.Solver()
     s.set("random_seed", SEED)
     s.set("rlimit", rlimit)

@@ -155,7 +155,8 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
     let n_count = devices.iter().filter(|d| !d.p).count() as i64;
     let p_count = devices.iter().filter(|d| d.p).count() as i64;
     let fullest = ((n_count + 1) / 2).max((p_count + 1) / 2);
-    let columns = fullest as usize + 1;
+    // room for one diffusion break and two routing channels
+    let columns = fullest as usize + 3;
 
     // a strip of the fullest band, contacted at both ends and shared inside
     let least = 2 * t::FIRST_CONTACT + 2 * t::CONTACT_TO_GATE + (fullest - 1) * t::GATE_TO_GATE;

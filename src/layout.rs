@@ -60,12 +60,13 @@ impl LabelLayer {
         }
     }
 
-    /// The pin-box layer, where the kit draws one.
+    /// The pin-box layer, as the kit draws it.
     pub fn pin_gds(self) -> Option<(i16, i16)> {
         match self {
             LabelLayer::Li1 => Some((67, 16)),
             LabelLayer::Met1 => Some((68, 16)),
-            _ => None,
+            LabelLayer::Nwell => Some((64, 16)),
+            LabelLayer::Pwell => Some((122, 16)),
         }
     }
 }

@@ -15,6 +15,7 @@ pub const LAYERS: [&str; 2] = ["li1", "met1"];
 struct Smt {
     decls: String,
     text: String,
+    count: usize,
 }
 
 impl Smt {
@@ -28,6 +29,11 @@ impl Smt {
 
     fn assert(&mut self, expr: &str) {
         writeln!(self.text, "(assert {expr})").unwrap();
+    }
+
+    fn fresh(&mut self) -> usize {
+        self.count += 1;
+        self.count
     }
 
     fn comment(&mut self, text: &str) {
@@ -79,6 +85,9 @@ pub fn node(band: usize, slot: usize, net: usize) -> String {
 pub fn contact(band: usize, slot: usize) -> String {
     format!("ct_{band}_{slot}")
 }
+pub fn active(column: usize) -> String {
+    format!("ac_{column}")
+}
 pub fn used(column: usize) -> String {
     format!("us_{column}")
 }
@@ -109,29 +118,44 @@ pub fn pad_link(half: usize, column: usize, side: usize) -> String {
 pub fn point(layer: usize, slot: usize, level: usize, net: usize) -> String {
     format!("o_{layer}_{slot}_{level}_{net}")
 }
-pub fn across(layer: usize, slot: usize, level: usize, net: usize) -> String {
-    format!("eh_{layer}_{slot}_{level}_{net}")
-}
-pub fn upward(layer: usize, slot: usize, level: usize, net: usize) -> String {
-    format!("ev_{layer}_{slot}_{level}_{net}")
-}
 pub fn mcon(slot: usize, level: usize, net: usize) -> String {
     format!("mc_{slot}_{level}_{net}")
 }
-pub fn access(net: usize, track: usize) -> String {
-    format!("ap_{net}_{track}")
+pub fn access(net: usize, track: usize, level: usize) -> String {
+    format!("ap_{net}_{track}_{level}")
 }
-fn label(layer: usize, slot: usize, level: usize, net: usize) -> String {
-    format!("lb_{layer}_{slot}_{level}_{net}")
+pub fn trunk(net: usize) -> String {
+    format!("tp_{net}")
 }
-fn pad_label(half: usize, column: usize, net: usize) -> String {
-    format!("lp_{half}_{column}_{net}")
+pub fn trunk_metal(net: usize) -> String {
+    format!("tm_{net}")
 }
-fn root(layer: usize, slot: usize, level: usize, net: usize) -> String {
-    format!("rt_{layer}_{slot}_{level}_{net}")
+pub fn trunk_level(net: usize, level: usize) -> String {
+    format!("tv_{net}_{level}")
 }
-fn pad_root(half: usize, column: usize, net: usize) -> String {
-    format!("rp_{half}_{column}_{net}")
+pub fn trunk_lo(net: usize) -> String {
+    format!("tlo_{net}")
+}
+pub fn trunk_hi(net: usize) -> String {
+    format!("thi_{net}")
+}
+pub fn trunk_covers(net: usize, slot: usize) -> String {
+    format!("tc_{net}_{slot}")
+}
+fn on_track(slot: usize, track: usize) -> String {
+    format!("ot_{slot}_{track}")
+}
+fn far(slot: usize, track: usize) -> String {
+    format!("fr_{slot}_{track}")
+}
+fn spans(slot: usize, track: usize) -> String {
+    format!("sp_{slot}_{track}")
+}
+fn metal_any(slot: usize, level: usize) -> String {
+    format!("ma_{slot}_{level}")
+}
+fn mcon_any(slot: usize, level: usize) -> String {
+    format!("mca_{slot}_{level}")
 }
 
 pub fn layer_has_level(layer: usize, level: usize) -> bool {
@@ -167,8 +191,54 @@ fn terminal_right(instance: &Instance, device: usize, net: usize) -> String {
     }
 }
 
+/// Reasons for li1 points, met1 points and mcons, a list each, by slot, level and net.
+struct Reasons {
+    li1: Vec<Vec<Vec<Vec<String>>>>,
+    met1: Vec<Vec<Vec<Vec<String>>>>,
+    mcon: Vec<Vec<Vec<Vec<String>>>>,
+}
+
+/// A terminal at slot s covering levels first..=last reaches its net's trunk at that slot, either
+/// by li1 up or down to the trunk's level, or, under a met1 trunk, by an mcon on its own nearest
+/// level and met1 from there to the trunk.
+fn connect(smt: &mut Smt, reasons: &mut Reasons, s: usize, n: usize, terminal: &str, first: usize, last: usize) {
+    let levels = t::LEVELS.len();
+    let dropped = format!("dr_{}", smt.fresh());
+    smt.boolean(&dropped);
+    smt.assert(&implies(&dropped, &trunk_metal(n)));
+    for target in 0..levels {
+        let level = trunk_level(n, target);
+        // li1 branch
+        let (from, to) = if target > last {
+            (last + 1, target)
+        } else if target < first {
+            (target, first - 1)
+        } else {
+            (1, 0)
+        };
+        let by_li1 = format!("(and {terminal} (not {dropped}) {level})");
+        for l in from..=to {
+            reasons.li1[s][l][n].push(by_li1.clone());
+        }
+        reasons.mcon[s][target][n].push(format!("(and {by_li1} {})", trunk_metal(n)));
+
+        // met1 drop
+        let start = target.clamp(first, last);
+        let by_met1 = format!("(and {terminal} {dropped} {level})");
+        let (low, high) = (start.min(target), start.max(target));
+        if (low..=high).all(|l| layer_has_level(1, l)) {
+            for l in low..=high {
+                reasons.met1[s][l][n].push(by_met1.clone());
+            }
+            reasons.mcon[s][start][n].push(by_met1);
+        } else {
+            smt.assert(&not(&by_met1));
+        }
+    }
+}
+
 pub fn write(instance: &Instance) -> String {
-    let mut smt = Smt { decls: String::new(), text: String::new() };
+    let mut smt = Smt { decls: String::new(), text: String::new(), count: 0 };
     let r = &instance.rules;
     let columns = instance.columns;
     let slots = columns + 1;
@@ -195,6 +265,9 @@ pub fn write(instance: &Instance) -> String {
             smt.assert(&e);
         }
     }
+    // a cell mirrored about the middle rail is as good, so the first device sits in the lower half
+    let lower: Vec<String> = (0..columns).map(|c| place(0, instance.bands(0)[0], c)).collect();
+    smt.assert(&or(&lower));
     let in_band = |b: usize| -> Vec<usize> {
         (0..instance.devices.len()).filter(|&i| instance.bands(i).contains(&b)).collect()
     };
@@ -277,8 +350,11 @@ pub fn write(instance: &Instance) -> String {
         smt.boolean(&used(c));
         let any: Vec<String> = (0..4).map(|b| occupied(b, c)).collect();
         smt.assert(&format!("(= {} {})", used(c), or(&any)));
+        // an active column without devices is a routing channel; inactive ones close up at the end
+        smt.boolean(&active(c));
+        smt.assert(&implies(&used(c), &active(c)));
         if c + 1 < columns {
-            smt.assert(&implies(&used(c + 1), &used(c)));
+            smt.assert(&implies(&active(c + 1), &active(c)));
         }
         smt.int(&gate_x(c));
     }
@@ -291,10 +367,10 @@ pub fn write(instance: &Instance) -> String {
     for c in 0..columns {
         let (g, left, right) = (gate_x(c), slot_x(c), slot_x(c + 1));
         smt.assert(&implies(
-            &used(c),
+            &active(c),
             &format!("(and (>= (- {g} {left}) {half}) (>= (- {right} {g}) {half}) (<= (+ {right} {}) (* {} W)))", r.first_contact, r.site),
         ));
-        smt.assert(&implies(&not(&used(c)), &format!("(and (= {g} {left}) (= {right} {left}))")));
+        smt.assert(&implies(&not(&active(c)), &format!("(and (= {g} {left}) (= {right} {left}))")));
     }
     for b in 0..4 {
         for s in 0..slots {
@@ -423,76 +499,15 @@ pub fn write(instance: &Instance) -> String {
         }
     }
 
-    // routing grid
-    smt.comment("routing grid");
-    let live = |s: usize| -> String { if s == 0 { "true".into() } else { used(s - 1) } };
-    for layer in 0..2 {
-        for s in 0..slots {
-            for l in 0..levels {
-                if !layer_has_level(layer, l) {
-                    continue;
-                }
-                let here: Vec<String> = (0..nets).map(|n| point(layer, s, l, n)).collect();
-                for name in &here {
-                    smt.boolean(name);
-                    smt.assert(&implies(name, &live(s)));
-                }
-                if let Some(e) = at_most_one(&here) {
-                    smt.assert(&e);
-                }
-            }
-        }
-    }
-    for &n in &routed {
-        for layer in 0..2 {
-            for s in 0..slots {
-                for l in 0..levels {
-                    if !layer_has_level(layer, l) {
-                        continue;
-                    }
-                    if s + 1 < slots {
-                        let e = across(layer, s, l, n);
-                        smt.boolean(&e);
-                        smt.assert(&implies(&e, &and(&[point(layer, s, l, n), point(layer, s + 1, l, n)])));
-                    }
-                    if let Some(up) = level_above(layer, l) {
-                        let e = upward(layer, s, l, n);
-                        smt.boolean(&e);
-                        smt.assert(&implies(&e, &and(&[point(layer, s, l, n), point(layer, s, up, n)])));
-                    }
-                }
-            }
-        }
-        for s in 0..slots {
-            for &l in &t::MET1_LEVELS {
-                let m = mcon(s, l, n);
-                smt.boolean(&m);
-                smt.assert(&implies(&m, &and(&[point(0, s, l, n), point(1, s, l, n)])));
-            }
-        }
-    }
-    // mcons of different nets keep ct.2 and m1.2 between their pads
-    for &n in &routed {
-        for &m in &routed {
-            if m <= n {
-                continue;
-            }
-            for s in 0..slots {
-                for &l in &t::MET1_LEVELS {
-                    for s2 in s.saturating_sub(1)..(s + 2).min(slots) {
-                        for &l2 in &t::MET1_LEVELS {
-                            if l2 + 1 < l || l2 > l + 1 {
-                                continue;
-                            }
-                            smt.assert(&not(&and(&[mcon(s, l, n), mcon(s2, l2, m)])));
-                        }
-                    }
-                }
-            }
-        }
-    }
+    // routing: every net has one trunk, a horizontal run in li1 or met1 at one level, and each of
+    // its terminals reaches the trunk by a vertical li1 branch at its own slot
+    smt.comment("routing");
+    let live = |s: usize| -> String { if s == 0 { "true".into() } else { active(s - 1) } };
+    let empty: Vec<Vec<Vec<Vec<String>>>> = vec![vec![vec![Vec::new(); nets]; levels]; slots];
+    let mut reasons = Reasons { li1: empty.clone(), met1: empty.clone(), mcon: empty };
+    let mut terminal_at: Vec<Vec<Vec<String>>> = vec![vec![Vec::new(); nets]; slots];
 
-    // contact straps
+    // straps
     smt.comment("straps");
     for b in 0..4 {
         for s in 0..slots {
@@ -506,37 +521,44 @@ pub fn write(instance: &Instance) -> String {
                         let (levels, crowd) = t::strap_levels(b);
                         (levels.to_vec(), crowd)
                     };
-                let mut must: Vec<String> = covered.iter().map(|&l| point(0, s, l, n)).collect();
-                if instance.nets[n].kind == NetKind::Signal {
-                    for pair in covered.windows(2) {
-                        must.push(upward(0, s, pair[0], n));
-                    }
+                for &l in &covered {
+                    reasons.li1[s][l][n].push(here.clone());
                 }
                 if let Some(l) = crowded {
                     for m in 0..nets {
                         if m != n {
-                            must.push(not(&point(0, s, l, m)));
+                            smt.assert(&implies(&here, &not(&point(0, s, l, m))));
                         }
                     }
                 }
-                smt.assert(&implies(&here, &and(&must)));
+                if instance.nets[n].kind == NetKind::Signal {
+                    terminal_at[s][n].push(here.clone());
+                    connect(&mut smt, &mut reasons, s, n, &here, covered[0], *covered.last().unwrap());
+                }
             }
         }
     }
 
-    // pads reach the channel level beside them and crowd it for other nets
+    // pads reach the channel level at a slot beside them and crowd both slots for other nets
     smt.comment("pad links");
     for h in 0..2 {
         let ch = t::CHANNEL_LEVEL[h];
         for c in 0..columns {
+            let mut links = Vec::new();
             for side in 0..2 {
                 let k = pad_link(h, c, side);
                 smt.boolean(&k);
-                let s = c + side;
+                links.push(k.clone());
                 let allowed = if side == 0 { format!("(<= {} 0)", shift(h, c)) } else { format!("(>= {} 0)", shift(h, c)) };
-                let same: Vec<String> = routed.iter().map(|&n| and(&[gate_net(h, c, n), point(0, s, ch, n)])).collect();
-                smt.assert(&implies(&k, &and(&[pad(h, c), allowed, or(&same)])));
+                smt.assert(&implies(&k, &and(&[pad(h, c), allowed])));
+                for &n in &routed {
+                    let link = and(&[k.clone(), gate_net(h, c, n)]);
+                    reasons.li1[c + side][ch][n].push(link.clone());
+                    terminal_at[c + side][n].push(link.clone());
+                    connect(&mut smt, &mut reasons, c + side, n, &link, ch, ch);
+                }
             }
+            smt.assert(&implies(&pad(h, c), &or(&links)));
             for n in 0..nets {
                 for s in [c, c + 1] {
                     let others: Vec<String> = (0..nets).filter(|&m| m != n).map(|m| not(&point(0, s, ch, m))).collect();
@@ -546,131 +568,172 @@ pub fn write(instance: &Instance) -> String {
         }
     }
 
-    // connectivity: every grid point and pad of a net falls to its root
-    smt.comment("connectivity");
-    let bound = (2 * slots * levels + 2 * columns) as i64;
+    // trunks
+    smt.comment("trunks");
     for &n in &routed {
-        let mut roots = Vec::new();
-        for layer in 0..2 {
-            for s in 0..slots {
-                for l in 0..levels {
-                    if !layer_has_level(layer, l) {
-                        continue;
-                    }
-                    let (lb, rt) = (label(layer, s, l, n), root(layer, s, l, n));
-                    smt.int(&lb);
-                    smt.boolean(&rt);
-                    smt.assert(&format!("(and (>= {lb} 0) (<= {lb} {bound}))"));
-                    smt.assert(&implies(&rt, &point(layer, s, l, n)));
-                    roots.push(rt.clone());
-                    let mut ways = Vec::new();
-                    let lower = |edge: String, other: String| format!("(and {edge} (< {other} {lb}))");
-                    if s + 1 < slots {
-                        ways.push(lower(across(layer, s, l, n), label(layer, s + 1, l, n)));
-                    }
-                    if s >= 1 {
-                        ways.push(lower(across(layer, s - 1, l, n), label(layer, s - 1, l, n)));
-                    }
-                    if let Some(up) = level_above(layer, l) {
-                        ways.push(lower(upward(layer, s, l, n), label(layer, s, up, n)));
-                    }
-                    if l >= 1 && level_above(layer, l - 1) == Some(l) {
-                        ways.push(lower(upward(layer, s, l - 1, n), label(layer, s, l - 1, n)));
-                    }
-                    if t::MET1_LEVELS.contains(&l) {
-                        ways.push(lower(mcon(s, l, n), label(1 - layer, s, l, n)));
-                    }
-                    if layer == 0 {
-                        for h in 0..2 {
-                            if l != t::CHANNEL_LEVEL[h] {
-                                continue;
-                            }
-                            if s < columns {
-                                ways.push(lower(pad_link(h, s, 0), pad_label(h, s, n)));
-                            }
-                            if s >= 1 {
-                                ways.push(lower(pad_link(h, s - 1, 1), pad_label(h, s - 1, n)));
-                            }
-                        }
-                    }
-                    smt.assert(&implies(&and(&[point(layer, s, l, n), not(&rt)]), &or(&ways)));
+        let (present, metal) = (trunk(n), trunk_metal(n));
+        smt.boolean(&present);
+        smt.boolean(&metal);
+        let any: Vec<String> = (0..slots).flat_map(|s| terminal_at[s][n].clone()).collect();
+        smt.assert(&format!("(= {present} {})", or(&any)));
+        let (lo, hi) = (trunk_lo(n), trunk_hi(n));
+        smt.int(&lo);
+        smt.int(&hi);
+        smt.assert(&format!("(and (>= {lo} 0) (<= {lo} {hi}) (< {hi} {slots}))"));
+        let choice: Vec<String> = (0..levels).map(|l| trunk_level(n, l)).collect();
+        for l in 0..levels {
+            smt.boolean(&choice[l]);
+            if !layer_has_level(1, l) {
+                smt.assert(&implies(&choice[l], &not(&metal)));
+            }
+        }
+        smt.assert(&or(&choice));
+        if let Some(e) = at_most_one(&choice) {
+            smt.assert(&e);
+        }
+        // a met1 trunk carries at least two mcons, so it meets m1.6
+        smt.assert(&implies(&metal, &format!("(< {lo} {hi})")));
+        for s in 0..slots {
+            let covers = trunk_covers(n, s);
+            smt.boolean(&covers);
+            smt.assert(&format!("(= {covers} (and {present} (<= {lo} {s}) (>= {hi} {s})))"));
+            smt.assert(&implies(&covers, &live(s)));
+            smt.assert(&implies(&or(&terminal_at[s][n]), &covers));
+            for l in 0..levels {
+                reasons.li1[s][l][n].push(and(&[covers.clone(), not(&metal), choice[l].clone()]));
+                if layer_has_level(1, l) {
+                    reasons.met1[s][l][n].push(and(&[covers.clone(), metal.clone(), choice[l].clone()]));
                 }
             }
         }
-        for h in 0..2 {
-            for c in 0..columns {
-                let (lp, rp) = (pad_label(h, c, n), pad_root(h, c, n));
-                smt.int(&lp);
-                smt.boolean(&rp);
-                smt.assert(&format!("(and (>= {lp} 0) (<= {lp} {bound}))"));
-                let present = and(&[pad(h, c), gate_net(h, c, n)]);
-                smt.assert(&implies(&rp, &present));
-                roots.push(rp.clone());
-                let ch = t::CHANNEL_LEVEL[h];
-                let ways = vec![
-                    format!("(and {} (< {} {lp}))", pad_link(h, c, 0), label(0, c, ch, n)),
-                    format!("(and {} (< {} {lp}))", pad_link(h, c, 1), label(0, c + 1, ch, n)),
-                    format!("(and {} {} (< {} {lp}))", join(c), pad(1 - h, c), pad_label(1 - h, c, n)),
-                ];
-                smt.assert(&implies(&and(&[present, not(&rp)]), &or(&ways)));
+    }
+
+    // li1 points: occupied exactly where something above puts them
+    smt.comment("li1 points");
+    for s in 0..slots {
+        for l in 0..levels {
+            let here: Vec<String> = (0..nets).map(|n| point(0, s, l, n)).collect();
+            for n in 0..nets {
+                smt.boolean(&here[n]);
+                smt.assert(&format!("(= {} {})", here[n], or(&reasons.li1[s][l][n])));
             }
-        }
-        if let Some(e) = at_most_one(&roots) {
-            smt.assert(&e);
+            if let Some(e) = at_most_one(&here) {
+                smt.assert(&e);
+            }
         }
     }
 
-    // access points of pins
+    // met1 trunks and their mcons
+    smt.comment("met1 points");
+    for s in 0..slots {
+        for &l in &t::MET1_LEVELS {
+            let here: Vec<String> = routed.iter().map(|&n| point(1, s, l, n)).collect();
+            for &n in &routed {
+                let m = point(1, s, l, n);
+                smt.boolean(&m);
+                smt.assert(&format!("(= {m} {})", or(&reasons.met1[s][l][n])));
+                let v = mcon(s, l, n);
+                smt.boolean(&v);
+                smt.assert(&format!("(= {v} {})", or(&reasons.mcon[s][l][n])));
+            }
+            if let Some(e) = at_most_one(&here) {
+                smt.assert(&e);
+            }
+        }
+    }
+    smt.comment("met1 spacing");
+    for &n in &routed {
+        for &m in &routed {
+            if m == n {
+                continue;
+            }
+            for s in 0..slots {
+                for &l in &t::MET1_LEVELS {
+                    // met1 of two nets on one level keeps a free slot between them, for the mcon pads
+                    if s + 1 < slots {
+                        smt.assert(&not(&and(&[point(1, s, l, n), point(1, s + 1, l, m)])));
+                    }
+                    if m < n {
+                        continue;
+                    }
+                    for s2 in s.saturating_sub(1)..(s + 2).min(slots) {
+                        for &l2 in &t::MET1_LEVELS {
+                            if l2 + 1 < l || l2 > l + 1 {
+                                continue;
+                            }
+                            smt.assert(&not(&and(&[mcon(s, l, n), mcon(s2, l2, m)])));
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // access points of pins: shared facts about slots and platform tracks first
     smt.comment("access points");
+    let tracks = instance.max_sites as usize;
+    for s in 0..slots {
+        for k in 0..tracks {
+            let x = r.platform_x0 + r.site * k as i64;
+            smt.boolean(&far(s, k));
+            smt.assert(&format!("(= {} (>= (abs (- {} {x})) {}))", far(s, k), slot_x(s), r.access_clear));
+            smt.boolean(&on_track(s, k));
+            smt.assert(&format!("(= {} (= {} {x}))", on_track(s, k), slot_x(s)));
+            if s + 1 < slots {
+                smt.boolean(&spans(s, k));
+                smt.assert(&format!("(= {} (and (<= {} {x}) (>= {} {x})))", spans(s, k), slot_x(s), slot_x(s + 1)));
+            }
+        }
+        for &l in &t::MET1_LEVELS {
+            let any: Vec<String> = routed.iter().map(|&m| point(1, s, l, m)).collect();
+            smt.boolean(&metal_any(s, l));
+            smt.assert(&format!("(= {} {})", metal_any(s, l), or(&any)));
+            let vias: Vec<String> = routed.iter().map(|&m| mcon(s, l, m)).collect();
+            smt.boolean(&mcon_any(s, l));
+            smt.assert(&format!("(= {} {})", mcon_any(s, l), or(&vias)));
+        }
+    }
     for &n in &routed {
         if !instance.nets[n].pin {
             continue;
         }
         let mut points = Vec::new();
-        for k in 0..instance.max_sites as usize {
-            let x = r.platform_x0 + r.site * k as i64;
-            let mut options = Vec::new();
+        for k in 0..tracks {
             for &l in &t::ACCESS_LEVELS {
-                let mut clear = Vec::new();
-                for &m in &routed {
-                    if m == n {
-                        continue;
-                    }
-                    for s in 0..slots {
-                        let far = format!("(>= (abs (- {} {x})) {})", slot_x(s), r.access_clear);
-                        if layer_has_level(1, l) {
-                            clear.push(implies(&point(1, s, l, m), &far));
-                            if s + 1 < slots {
-                                clear.push(implies(
-                                    &across(1, s, l, m),
-                                    &format!("(or (> {} {x}) (< {} {x}))", slot_x(s), slot_x(s + 1)),
-                                ));
-                            }
+                let mut reach: Vec<String> = (0..slots).map(|s| and(&[point(0, s, l, n), on_track(s, k)])).collect();
+                for s in 0..slots - 1 {
+                    reach.push(and(&[
+                        not(&trunk_metal(n)),
+                        trunk_level(n, l),
+                        trunk_covers(n, s),
+                        trunk_covers(n, s + 1),
+                        spans(s, k),
+                    ]));
+                }
+                let mut terms = vec![format!("(> W {k})"), or(&reach)];
+                for s in 0..slots {
+                    if layer_has_level(1, l) {
+                        terms.push(or(&[far(s, k), not(&metal_any(s, l)), point(1, s, l, n)]));
+                        if s + 1 < slots {
+                            let passing: Vec<String> = routed
+                                .iter()
+                                .filter(|&&m| m != n)
+                                .map(|&m| and(&[point(1, s, l, m), point(1, s + 1, l, m)]))
+                                .collect();
+                            terms.push(or(&[not(&spans(s, k)), not(&or(&passing))]));
                         }
-                        for l2 in [l.wrapping_sub(1), l + 1] {
-                            if t::MET1_LEVELS.contains(&l2) {
-                                clear.push(implies(&mcon(s, l2, m), &far));
-                            }
+                    }
+                    for l2 in [l.wrapping_sub(1), l + 1] {
+                        if t::MET1_LEVELS.contains(&l2) {
+                            terms.push(or(&[far(s, k), not(&mcon_any(s, l2)), mcon(s, l2, n)]));
                         }
                     }
                 }
-                let spans: Vec<String> = (0..slots - 1)
-                    .map(|s| {
-                        and(&[
-                            across(0, s, l, n),
-                            format!("(<= {} {x})", slot_x(s)),
-                            format!("(>= {} {x})", slot_x(s + 1)),
-                        ])
-                    })
-                    .collect();
-                let mut terms = vec![or(&spans)];
-                terms.extend(clear);
-                options.push(and(&terms));
+                let a = access(n, k, l);
+                smt.boolean(&a);
+                smt.assert(&implies(&a, &and(&terms)));
+                points.push(format!("(ite {a} 1 0)"));
             }
-            let a = access(n, k);
-            smt.boolean(&a);
-            smt.assert(&implies(&a, &and(&[format!("(> W {k})"), or(&options)])));
-            points.push(format!("(ite {a} 1 0)"));
         }
         smt.assert(&format!("(>= (+ {}) 2)", points.join(" ")));
     }

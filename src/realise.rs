@@ -1,1 +1,511 @@
+//! Turns z3's answer into rectangles on the kit's layers, by the rules in template.rs.
 
+use crate::instance::{Instance, NetKind};
+use crate::layout::{Label, LabelLayer, Layer, Layout, Pin, PinUse, Rect, Shape};
+use crate::model;
+use crate::netlist::{Direction, Netlist};
+use crate::template as t;
+use serde_json::Value;
+use std::collections::{BTreeMap, BTreeSet};
+
+/// The solver's values: every true Bool and every Int, by name.
+pub struct Solution {
+    values: BTreeMap<String, Value>,
+}
+
+impl Solution {
+    pub fn from_json(text: &str) -> Result<Solution, String> {
+        let root: Value = serde_json::from_str(text).map_err(|e| format!("solver result: {e}"))?;
+        let values = root
+            .get("values")
+            .and_then(|v| v.as_object())
+            .ok_or("solver result has no values")?
+            .iter()
+            .map(|(k, v)| (k.clone(), v.clone()))
+            .collect();
+        Ok(Solution { values })
+    }
+
+    pub fn truth(&self, name: &str) -> bool {
+        matches!(self.values.get(name), Some(Value::Bool(true)))
+    }
+
+    pub fn int(&self, name: &str) -> Result<i64, String> {
+        self.values.get(name).and_then(|v| v.as_i64()).ok_or(format!("solver result has no value for {name}"))
+    }
+}
+
+/// A placed device.
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub device: usize,
+    pub band: usize,
+    pub column: usize,
+    pub flip: bool,
+}
+
+/// The decisions read back from a solution, in nm.
+pub struct Decisions {
+    pub sites: i64,
+    pub placed: Vec<Placed>,
+    pub gate_x: Vec<i64>,
+    pub slot_x: Vec<i64>,
+}
+
+pub fn decisions(instance: &Instance, solution: &Solution) -> Result<Decisions, String> {
+    let sites = solution.int("W")?;
+    let mut placed = Vec::new();
+    for i in 0..instance.devices.len() {
+        let spots: Vec<(usize, usize)> = instance
+            .bands(i)
+            .iter()
+            .flat_map(|&b| (0..instance.columns).map(move |c| (b, c)))
+            .filter(|&(b, c)| solution.truth(&model::place(i, b, c)))
+            .collect();
+        if spots.len() != 1 {
+            return Err(format!("device {} has {} places in the solution", instance.devices[i].name, spots.len()));
+        }
+        placed.push(Placed { device: i, band: spots[0].0, column: spots[0].1, flip: solution.truth(&model::flip(i)) });
+    }
+    let gate_x = (0..instance.columns).map(|c| solution.int(&model::gate_x(c)).map(|v| v * 5)).collect::<Result<Vec<_>, _>>()?;
+    let slot_x = (0..=instance.columns).map(|s| solution.int(&model::slot_x(s)).map(|v| v * 5)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Decisions { sites, placed, gate_x, slot_x })
+}
+
+struct Drawing {
+    shapes: Vec<Shape>,
+}
+
+impl Drawing {
+    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(|s| s.to_string()) });
+    }
+}
+
+fn y_in_half(half: usize, y: i64) -> i64 {
+    if half == 0 { y } else { t::mirror(y) }
+}
+
+/// Licon centres in a band for a contact over devices of width w (nm): one row per 0.34 µm, kept
+/// 0.08 above the band's outer edge for li1 and 0.06 inside the diffusion.
+fn licon_rows(band: usize, w: i64) -> Vec<i64> {
+    let mut rows = Vec::new();
+    if t::band_is_p(band) {
+        // from the inner edge up, leaving room for li1 to stop 0.01 short of the diffusion top
+        let top = t::PDIFF_TOP - 90;
+        let bottom = t::PDIFF_TOP - w + t::DIFF_LICON_ENC2;
+        let mut y = top - t::LICON;
+        while y >= bottom {
+            rows.push(y + t::LICON / 2);
+            y -= t::LICON + t::LICON_SPACE;
+        }
+    } else {
+        let bottom = t::NDIFF_BOTTOM + 100;
+        let top = t::NDIFF_BOTTOM + w - t::DIFF_LICON_ENC2;
+        let mut y = bottom;
+        while y + t::LICON <= top {
+            rows.push(y + t::LICON / 2);
+            y += t::LICON + t::LICON_SPACE;
+        }
+    }
+    if t::band_half(band) == 1 {
+        rows.iter_mut().for_each(|y| *y = t::mirror(*y));
+    }
+    rows
+}
+
+pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> Result<Layout, String> {
+    let d = decisions(instance, solution)?;
+    let width = d.sites * t::SITE_W;
+    let columns = instance.columns;
+    let slots = columns + 1;
+    let net_name = |n: usize| instance.nets[n].name.as_str();
+    let mut drawing = Drawing { shapes: Vec::new() };
+
+    // template
+    drawing.add(Layer::Nwell, Rect::new(-t::NWELL_OVERHANG, t::NWELL.0, width + t::NWELL_OVERHANG, t::NWELL.1), None);
+    drawing.add(Layer::Hvtp, Rect::new(0, t::HVTP.0, width, t::HVTP.1), None);
+    drawing.add(Layer::Psdm, Rect::new(0, t::PSDM.0, width, t::PSDM.1), None);
+    drawing.add(Layer::Nsdm, Rect::new(0, t::NSDM_LOWER.0, width, t::NSDM_LOWER.1), None);
+    drawing.add(Layer::Nsdm, Rect::new(0, t::NSDM_UPPER.0, width, t::NSDM_UPPER.1), None);
+    for h in 0..2 {
+        drawing.add(Layer::Npc, Rect::new(0, y_in_half(h, t::NPC_BOTTOM), width, y_in_half(h, t::NPC_TOP)), None);
+    }
+    drawing.add(Layer::AreaStandardCell, Rect::new(0, 0, width, t::CELL_H), None);
+    drawing.add(Layer::Boundary, Rect::new(0, 0, width, t::CELL_H), None);
+    let rails = [
+        ("VGND", Rect::new(0, -t::RAIL_HALF, width, t::RAIL_HALF)),
+        ("VPWR", Rect::new(0, t::HALF_H - t::RAIL_HALF, width, t::HALF_H + t::RAIL_HALF)),
+        ("VGND", Rect::new(0, t::CELL_H - t::RAIL_HALF, width, t::CELL_H + t::RAIL_HALF)),
+    ];
+    for (net, rect) in rails {
+        drawing.add(Layer::Met1, rect, Some(net));
+    }
+
+    // the outer rails have li1 under them and an mcon on every site, as the kit's rows do, so the
+    // mcons of the cells above and below line up with ours
+    for y in [0, t::CELL_H] {
+        drawing.add(Layer::Li1, Rect::new(0, y - t::MCON / 2, width, y + t::MCON / 2), Some("VGND"));
+        for k in 0..d.sites {
+            drawing.add(Layer::Mcon, Rect::centred(t::platform_x(k), y, t::MCON, t::MCON), Some("VGND"));
+        }
+    }
+
+    // devices by band and column
+    let mut at: BTreeMap<(usize, usize), &Placed> = BTreeMap::new();
+    for p in &d.placed {
+        at.insert((p.band, p.column), p);
+    }
+    let left_net = |p: &Placed| {
+        let dev = &instance.devices[p.device];
+        if p.flip { dev.drain } else { dev.source }
+    };
+    let right_net = |p: &Placed| {
+        let dev = &instance.devices[p.device];
+        if p.flip { dev.source } else { dev.drain }
+    };
+
+    // node slots: net and contact, read back from the solution and cross-checked with the placement
+    let mut nodes: BTreeMap<(usize, usize), (usize, bool, i64)> = BTreeMap::new();
+    for b in 0..4 {
+        for s in 0..slots {
+            let left = if s >= 1 { at.get(&(b, s - 1)) } else { None };
+            let right = if s < columns { at.get(&(b, s)) } else { None };
+            let net = match (left, right) {
+                (Some(l), Some(r)) => {
+                    if right_net(l) != left_net(r) {
+                        return Err(format!("band {b} slot {s}: neighbours do not share their node"));
+                    }
+                    right_net(l)
+                }
+                (Some(l), None) => right_net(l),
+                (None, Some(r)) => left_net(r),
+                (None, None) => continue,
+            };
+            let contacted = solution.truth(&model::contact(b, s));
+            let w = [left, right].iter().flatten().map(|p| instance.devices[p.device].w * 5).min().unwrap();
+            nodes.insert((b, s), (net, contacted, w));
+        }
+    }
+
+    // diffusion and contacts
+    for p in &d.placed {
+        let dev = &instance.devices[p.device];
+        let (y0, y1) = t::diff_span(p.band, dev.w * 5);
+        let edge = |s: usize| -> i64 {
+            let (_, contacted, _) = nodes[&(p.band, s)];
+            if contacted { t::CONTACT_TO_DIFF_EDGE } else { 0 }
+        };
+        let x0 = d.slot_x[p.column] - edge(p.column);
+        let x1 = d.slot_x[p.column + 1] + edge(p.column + 1);
+        drawing.add(Layer::Diff, Rect::new(x0, y0, x1, y1), None);
+    }
+    let mut rail_mcons: BTreeMap<(usize, usize), i64> = BTreeMap::new();
+    for (&(b, s), &(net, contacted, w)) in &nodes {
+        if !contacted {
+            continue;
+        }
+        let x = d.slot_x[s];
+        let name = net_name(net);
+        let rows = licon_rows(b, w);
+        if rows.is_empty() {
+            return Err(format!("band {b} slot {s}: a {w} nm device leaves no room for a licon"));
+        }
+        for &y in &rows {
+            drawing.add(Layer::Licon, Rect::centred(x, y, t::LICON, t::LICON), Some(name));
+        }
+        // an nfet strap keeps 0.255 from the outer edge, clear of a neighbour's li1 rail
+        let (n_lo, n_hi) = (t::NDIFF_BOTTOM + 20, t::LEVELS[1] + 115);
+        let (lo, hi) = match b {
+            0 => (n_lo, n_hi),
+            3 => (t::mirror(n_hi), t::mirror(n_lo)),
+            1 => (rows.iter().min().unwrap() - t::LICON / 2 - t::LI_LICON_ENC2, t::PDIFF_TOP - 10),
+            _ => (t::mirror(t::PDIFF_TOP - 10), rows.iter().max().unwrap() + t::LICON / 2 + t::LI_LICON_ENC2),
+        };
+        let mut strap = Rect::new(x - t::LI_W / 2, lo, x + t::LI_W / 2, hi);
+        match instance.nets[net].kind {
+            NetKind::Ground => {
+                let rail_y = if b == 0 { 0 } else { t::CELL_H };
+                strap = strap.union(&Rect::centred(x, rail_y, t::LI_W, t::MCON));
+            }
+            NetKind::Power => {
+                *rail_mcons.entry((s, 0)).or_insert(0) |= if b == 1 { 1 } else { 2 };
+                let reach = if b == 1 {
+                    Rect::new(x - t::LI_W / 2, strap.y1, x + t::LI_W / 2, t::HALF_H)
+                } else {
+                    Rect::new(x - t::LI_W / 2, t::HALF_H, x + t::LI_W / 2, strap.y0)
+                };
+                strap = strap.union(&reach);
+            }
+            NetKind::Signal => {}
+        }
+        drawing.add(Layer::Li1, strap, Some(name));
+    }
+    for (&(s, _), &halves) in &rail_mcons {
+        let x = d.slot_x[s];
+        // a lone strap's mcon sits on its own side of the rail, so li1 keeps li.3 from the other half
+        let y = match halves {
+            1 => t::HALF_H - t::MCON / 2,
+            2 => t::HALF_H + t::MCON / 2,
+            _ => t::HALF_H,
+        };
+        drawing.add(Layer::Mcon, Rect::centred(x, y, t::MCON, t::MCON), Some("VPWR"));
+        drawing.add(Layer::Li1, Rect::centred(x, y, t::LI_W, t::MCON), Some("VPWR"));
+    }
+
+    // gate lines, joins and pads
+    let mut gate_area: BTreeMap<usize, i64> = BTreeMap::new();
+    for p in &d.placed {
+        *gate_area.entry(instance.devices[p.device].gate).or_insert(0) += instance.devices[p.device].w * 5 * t::GATE_L;
+    }
+    for c in 0..columns {
+        let joined = solution.truth(&model::join(c));
+        let mut spans: Vec<(i64, i64, usize)> = Vec::new();
+        for h in 0..2 {
+            let devices: Vec<&&Placed> = [if h == 0 { 0 } else { 3 }, if h == 0 { 1 } else { 2 }]
+                .iter()
+                .filter_map(|&b| at.get(&(b, c)))
+                .collect();
+            if devices.is_empty() {
+                continue;
+            }
+            let net = instance.devices[devices[0].device].gate;
+            let (lo, hi) = (t::NDIFF_BOTTOM - t::POLY_ENDCAP, t::PDIFF_TOP + t::POLY_ENDCAP);
+            let (y0, y1) = if h == 0 { (lo, hi) } else { (t::mirror(hi), t::mirror(lo)) };
+            spans.push((y0, y1, net));
+            if solution.truth(&model::pad(h, c)) {
+                let shift = solution.int(&model::shift(h, c))?;
+                let px = d.gate_x[c] + shift * t::PAD_SHIFT;
+                let py = y_in_half(h, t::PAD_LICON_Y);
+                let name = net_name(net);
+                drawing.add(Layer::Poly, Rect::centred(px, py, t::PAD_W, t::PAD_H), Some(name));
+                drawing.add(Layer::Licon, Rect::centred(px, py, t::LICON, t::LICON), Some(name));
+                let level_y = t::LEVELS[t::CHANNEL_LEVEL[h]];
+                let mut li = Rect::centred(px, py, t::PAD_LI_W, t::LICON).union(&Rect::centred(px, level_y, t::PAD_LI_W, t::LI_W));
+                // reach every slot beside the pad that carries the same net, so that two pads
+                // of one net on neighbouring gates merge instead of leaving a notch
+                for side in 0..2 {
+                    if solution.truth(&model::point(0, c + side, t::CHANNEL_LEVEL[h], net)) {
+                        let sx = d.slot_x[c + side];
+                        li = li.union(&Rect::centred(sx, level_y, t::LI_W, t::LI_W));
+                    }
+                }
+                drawing.add(Layer::Li1, li, Some(name));
+            }
+        }
+        if joined && spans.len() == 2 {
+            let x = d.gate_x[c];
+            drawing.add(Layer::Poly, Rect::new(x - t::GATE_L / 2, spans[0].0, x + t::GATE_L / 2, spans[1].1), Some(net_name(spans[0].2)));
+        } else {
+            for (y0, y1, net) in spans {
+                let x = d.gate_x[c];
+                drawing.add(Layer::Poly, Rect::new(x - t::GATE_L / 2, y0, x + t::GATE_L / 2, y1), Some(net_name(net)));
+            }
+        }
+    }
+
+    // routing: vertical runs at each slot in li1 and met1, then the trunks and the mcons
+    let routed = instance.signal_nets();
+    for &n in &routed {
+        let name = net_name(n);
+        for layer in 0..2 {
+            let (draw_layer, w) = if layer == 0 { (Layer::Li1, t::LI_W) } else { (Layer::Met1, t::M1_W) };
+            for s in 0..slots {
+                let x = d.slot_x[s];
+                let mut run: Option<(usize, usize)> = None;
+                for l in 0..=t::LEVELS.len() {
+                    let on = l < t::LEVELS.len()
+                        && model::layer_has_level(layer, l)
+                        && solution.truth(&model::point(layer, s, l, n));
+                    match (on, run) {
+                        (true, None) => run = Some((l, l)),
+                        (true, Some((first, _))) => run = Some((first, l)),
+                        (false, Some((first, last))) => {
+                            // met1 points on their own are the trunk's, drawn below
+                            if layer == 0 || last > first {
+                                drawing.add(draw_layer, Rect::new(x - w / 2, t::LEVELS[first] - w / 2, x + w / 2, t::LEVELS[last] + w / 2), Some(name));
+                            }
+                            run = None;
+                        }
+                        (false, None) => {}
+                    }
+                }
+            }
+        }
+        for s in 0..slots {
+            for &l in &t::MET1_LEVELS {
+                if solution.truth(&model::mcon(s, l, n)) {
+                    let (x, y) = (d.slot_x[s], t::LEVELS[l]);
+                    drawing.add(Layer::Mcon, Rect::centred(x, y, t::MCON, t::MCON), Some(name));
+                    drawing.add(
+                        Layer::Met1,
+                        Rect::centred(x, y, t::MCON + 2 * t::M1_MCON_ENC2, t::MCON + 2 * t::M1_MCON_ENC),
+                        Some(name),
+                    );
+                }
+            }
+        }
+        if !solution.truth(&model::trunk(n)) {
+            continue;
+        }
+        let level = (0..t::LEVELS.len())
+            .find(|&l| solution.truth(&model::trunk_level(n, l)))
+            .ok_or(format!("net {name} has no trunk level"))?;
+        let (lo, hi) = (solution.int(&model::trunk_lo(n))? as usize, solution.int(&model::trunk_hi(n))? as usize);
+        let (x0, x1, y) = (d.slot_x[lo], d.slot_x[hi], t::LEVELS[level]);
+        if solution.truth(&model::trunk_metal(n)) {
+            drawing.add(Layer::Met1, Rect::new(x0 - t::M1_W / 2, y - t::M1_W / 2, x1 + t::M1_W / 2, y + t::M1_W / 2), Some(name));
+        } else if hi > lo {
+            drawing.add(Layer::Li1, Rect::new(x0 - t::LI_W / 2, y - t::LI_W / 2, x1 + t::LI_W / 2, y + t::LI_W / 2), Some(name));
+        }
+    }
+    check_metal_area(&drawing.shapes)?;
+
+    // labels and pins
+    let mut labels = Vec::new();
+    let mut pins = Vec::new();
+    for port in &netlist.ports {
+        let name = port.name.as_str();
+        match name {
+            "VGND" => {
+                for rect in [rails[0].1, rails[2].1] {
+                    labels.push(Label { layer: LabelLayer::Met1, text: name.into(), rect: Rect::centred(t::SITE_W / 2, rect.y0 + t::RAIL_HALF, t::MCON, t::MCON) });
+                }
+                pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Ground, antenna_gate_area: None });
+            }
+            "VPWR" => {
+                labels.push(Label { layer: LabelLayer::Met1, text: name.into(), rect: Rect::centred(t::SITE_W / 2, t::HALF_H, t::MCON, t::MCON) });
+                pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Power, antenna_gate_area: None });
+            }
+            "VNB" => {
+                labels.push(Label { layer: LabelLayer::Pwell, text: name.into(), rect: Rect::centred(t::SITE_W / 2, 0, t::MCON, t::MCON) });
+                pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Ground, antenna_gate_area: None });
+            }
+            "VPB" => {
+                labels.push(Label { layer: LabelLayer::Nwell, text: name.into(), rect: Rect::centred(t::SITE_W / 2, t::HALF_H, t::MCON, t::MCON) });
+                pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Power, antenna_gate_area: None });
+            }
+            _ => {
+                let net = instance.net(name).ok_or(format!("port {name} has no net"))?;
+                let rect = access_rect(instance, solution, &drawing.shapes, net).ok_or(format!("pin {name} has no access point in the solution"))?;
+                labels.push(Label { layer: LabelLayer::Li1, text: name.into(), rect });
+                let input = port.direction == Direction::Input;
+                let area = gate_area.get(&net).copied().unwrap_or(0);
+                pins.push(Pin {
+                    name: name.into(),
+                    direction: if input { "INPUT".into() } else { "OUTPUT".into() },
+                    usage: PinUse::Signal,
+                    antenna_gate_area: if input { Some(area as f64 / 1e6) } else { None },
+                });
+            }
+        }
+    }
+
+    Ok(Layout { cell: instance.cell.clone(), width, height: t::CELL_H, shapes: drawing.shapes, labels, pins })
+}
+
+/// A label box on the pin's li1 at its first access point, checked against the drawn li1.
+fn access_rect(instance: &Instance, solution: &Solution, shapes: &[Shape], net: usize) -> Option<Rect> {
+    let name = &instance.nets[net].name;
+    for k in 0..instance.max_sites as usize {
+        for &l in &t::ACCESS_LEVELS {
+            if !solution.truth(&model::access(net, k, l)) {
+                continue;
+            }
+            let spot = Rect::centred(t::platform_x(k as i64), t::LEVELS[l], t::MCON, t::MCON);
+            let covered = shapes.iter().any(|s| {
+                s.layer == Layer::Li1
+                    && s.net.as_deref() == Some(name.as_str())
+                    && s.rect.x0 <= spot.x0
+                    && spot.x1 <= s.rect.x1
+                    && s.rect.y0 <= spot.y0
+                    && spot.y1 <= s.rect.y1
+            });
+            if covered {
+                return Some(spot);
+            }
+        }
+    }
+    None
+}
+
+/// Every met1 piece away from the rails must meet m1.6.
+fn check_metal_area(shapes: &[Shape]) -> Result<(), String> {
+    let metal: Vec<&Shape> = shapes.iter().filter(|s| s.layer == Layer::Met1).collect();
+    let mut group: Vec<usize> = (0..metal.len()).collect();
+    fn find(group: &mut Vec<usize>, i: usize) -> usize {
+        let mut r = i;
+        while group[r] != r {
+            r = group[r];
+        }
+        group[i] = r;
+        r
+    }
+    for i in 0..metal.len() {
+        for j in i + 1..metal.len() {
+            if metal[i].rect.touches(&metal[j].rect) {
+                let (a, b) = (find(&mut group, i), find(&mut group, j));
+                group[a] = b;
+            }
+        }
+    }
+    let mut pieces: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for i in 0..metal.len() {
+        let r = find(&mut group, i);
+        pieces.entry(r).or_default().push(metal[i].rect);
+    }
+    for rects in pieces.values() {
+        let area = union_area(rects);
+        if area < t::M1_AREA_NM2 {
+            let r = rects[0];
+            return Err(format!("met1 piece at ({}, {}) nm has {} nm², under m1.6", r.x0, r.y0, area));
+        }
+    }
+    Ok(())
+}
+
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let xs: BTreeSet<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let ys: BTreeSet<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    let (xs, ys): (Vec<i64>, Vec<i64>) = (xs.into_iter().collect(), ys.into_iter().collect());
+    let mut area = 0;
+    for i in 0..xs.len().saturating_sub(1) {
+        for j in 0..ys.len().saturating_sub(1) {
+            let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
+            if rects.iter().any(|r| r.x0 <= cell.x0 && cell.x1 <= r.x1 && r.y0 <= cell.y0 && cell.y1 <= r.y1) {
+                area += cell.area();
+            }
+        }
+    }
+    area
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn union_area_counts_overlap_once() {
+        let a = Rect::new(0, 0, 100, 100);
+        let b = Rect::new(50, 0, 150, 100);
+        assert_eq!(union_area(&[a, b]), 15_000);
+        assert_eq!(union_area(&[b, a]), 15_000);
+        assert_eq!(union_area(&[]), 0);
+    }
+
+    #[test]
+    fn nfet_licons_stay_inside_their_band() {
+        assert_eq!(licon_rows(0, 650), vec![420]);
+        assert_eq!(licon_rows(3, 650), vec![t::mirror(420)]);
+        assert_eq!(licon_rows(1, 1000).len(), 3);
+        assert!(licon_rows(0, 420).len() == 1);
+    }
+
+    #[test]
+    fn lone_met1_pad_is_refused() {
+        let pad = Shape { layer: Layer::Met1, rect: Rect::centred(0, 0, 290, 230), net: Some("A".into()) };
+        assert!(check_metal_area(&[pad.clone()]).is_err());
+        let wire = Shape { layer: Layer::Met1, rect: Rect::new(-70, 0, 70, 400), net: Some("A".into()) };
+        assert!(check_metal_area(&[pad, wire]).is_ok());
+    }
+}
