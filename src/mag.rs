@@ -164,10 +164,8 @@ fn paint(layout: &Layout) -> Result<Vec<(&'static str, Rect)>, String> {
             (false, false, false) => None,
         };
 
-        // licon contacts take the li1 plane too, and mcon both li1 and met1
-        if mcon[cell] && licon[cell] {
-            return Err(format!("mcon stacked on licon at {}, which this writer does not draw", at()));
-        }
+        // licon contacts take the li1 plane too, and mcon both li1 and met1. The kit's contacts
+        // are stackable, and Magic itself writes an mcon on a licon as both types at one place.
         local[cell] = if mcon[cell] {
             Some("viali")
         } else if li1[cell] && !licon[cell] {
