@@ -18,13 +18,13 @@ Findings
    * - R1
      - Two gates 0.46 µm apart in the core of c2_1 each need a 0.27 µm poly pad in the one npc channel, which leaves 0.19 µm against poly.2's 0.21 µm. The old model had no pad position, so z3 could prove a width that no legal drawing has.
      - serious
-     - Every gate contact is a model object (centred, shifted, or joined to a neighbour of the same net by a poly bar) that keeps poly.2 and li.3 and blocks horizontal tracks k = 2 to 4 and 9 to 11.
+     - Every gate contact is a model object, a pad centred on its gate or shifted by 0.06 µm either way, that keeps poly.2 to the neighbouring gate lines and pads and li.3 to the neighbouring pads. A pad's li1 takes the channel level at both slots beside it, so no other net crosses the channel there, and a gate line joined under the middle rail to the other half's line may go without a pad of its own. The poly bar between two gates of one net is not in the model yet.
      - signoff drc on c2_1 in ``make check``. The folded output fingers of c2_4 are not built yet.
    * - R2
      - An nfet_01v8 of w = 0.36 µm stops ngspice with "could not find a valid modelname", and Magic extracts it as special_nfet_01v8, so LVS against the CDL fails.
      - serious
      - 0.42 µm is the floor. A width from 0.36 up to 0.42 µm is written as special_nfet_01v8, and anything narrower is refused with the file, the device and the width.
-     - Not built yet: a generator test that refuses 0.35 µm, and a cell case with a 0.36 µm device through LVS and an ngspice operating point.
+     - The bad specs in tests/cases/bad_specs, run by tests/spec_cases.rs, refuse an nfet of 0.355 µm and a pfet of 0.415 µm, and the case tests/cases/special_nfet.toml comes out as special_nfet_01v8. Not built yet: that case through LVS and an ngspice operating point.
    * - R3
      - The weak-feedback keeper of c2r_1 could not be overwritten. With SN at VDD/2 and Q high, the two-high hvt pfet stack gives only 0.56 of the keeper's current at tt, 0.71 at ss and 0.17 at the skewed section at −40 °C, so Q never returns to 0.
      - serious

@@ -33,6 +33,17 @@ def rlimit_count(s):
     raise SolveError("z3 statistics have no rlimit count")
 
 
+def load(model_path, rlimit):
+    s = solver(rlimit)
+    try:
+        s.from_file(model_path)
+    except z3.Z3Exception as e:
+        raise SolveError(f"{model_path}: {str(e)[:400]}") from e
+    if len(s.assertions()) == 0:
+        raise SolveError(f"{model_path}: the model asserts nothing")
+    return s
+
+
 def check_width(s, width_var, width):
     s.push()
     s.add(width_var == width)
@@ -81,18 +92,14 @@ def size_of(s):
 def solve(model_path, low, high, rlimit):
     if not os.path.isfile(model_path):
         raise SolveError(f"{model_path}: no such model")
-    s = solver(rlimit)
-    try:
-        s.from_file(model_path)
-    except z3.Z3Exception as e:
-        raise SolveError(f"{model_path}: {str(e)[:400]}") from e
-    if len(s.assertions()) == 0:
-        raise SolveError(f"{model_path}: the model asserts nothing")
     width_var = z3.Int("W")
     tries = []
     for width in range(low, high + 1):
+        # a fresh solver for every width, so one width's answer never depends on the others
+        s = load(model_path, rlimit)
         result, model = check_width(s, width_var, width)
         tries.append(result)
+        print(f"z3_run: W = {width}: {result['answer']} in {result['seconds']} s, rlimit {result['rlimit']}", flush=True)
         if result["answer"] == "unknown":
             raise SolveError(f"width {width}: z3 answered unknown ({result.get('reason', '')})")
         if result["answer"] == "sat":
@@ -120,8 +127,6 @@ def main(argv=None):
     with open(tmp, "w") as f:
         json.dump(result, f, indent=1, sort_keys=True)
     os.replace(tmp, args.out)
-    for t in result["tries"]:
-        print(f"z3_run: W = {t['width']}: {t['answer']} in {t['seconds']} s, rlimit {t['rlimit']}")
     return 0
 
 
