@@ -14,11 +14,11 @@ use crate::netlist::{
 use crate::util::format_um;
 
 // Template sizing, nm
-pub const NFET_DEFAULT_NM: i64 = 650;
-pub const PFET_DEFAULT_NM: i64 = 1000;
-pub const NFET_BAND_NM: i64 = 650;
-pub const PFET_BAND_NM: i64 = 1000;
-pub const LENGTH_NM: i64 = 150;
+pub const NFET_DEFAULT_NM: i64 = crate::template::NDIFF_MAX;
+pub const PFET_DEFAULT_NM: i64 = crate::template::PDIFF_MAX;
+pub const NFET_BAND_NM: i64 = crate::template::NDIFF_MAX;
+pub const PFET_BAND_NM: i64 = crate::template::PDIFF_MAX;
+pub const LENGTH_NM: i64 = crate::template::GATE_L;
 pub const GRID_NM: i64 = 5;
 
 // Model floors at L = 0.15 µm, nm
