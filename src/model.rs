@@ -1,15 +1,15 @@
-//! SMT-LIB2 model of placement and in-cell routing. The width W in sites is a free integer, so the
-//! runner fixes it with push and pop. Lengths are in 5 nm units.
+//! SMT-LIB2 model of placement and in-cell routing. The width W in sites is a free integer, which
+//! the runner fixes for each width it tries. Lengths are in 5 nm units.
 //!
 //! Devices sit in four bands (lower nfet, lower pfet, upper pfet, upper nfet) and in columns shared
-//! by all bands. Node slot s lies left of column s. Routing runs on a grid of node slots and levels,
-//! in li1 and met1, and each net's grid points must reach one root by strictly falling labels.
+//! by all bands; a column may also stay empty as a diffusion break or a routing channel. Node slot s
+//! lies left of column s. Each net has one trunk, a horizontal run in li1 or met1 at one level, and
+//! every terminal (a contact strap or a gate pad) reaches it at its own slot, by li1 or by an mcon
+//! and met1. Every li1 and met1 point is occupied exactly where one of these puts it.
 
 use crate::instance::{Instance, NetKind};
 use crate::template as t;
 use std::fmt::Write;
-
-pub const LAYERS: [&str; 2] = ["li1", "met1"];
 
 /// Declarations go ahead of every assertion, so a constraint may name a variable declared later.
 struct Smt {
