@@ -86,8 +86,9 @@ fn y_in_half(half: usize, y: i64) -> i64 {
     if half == 0 { y } else { t::mirror(y) }
 }
 
-/// Licon centres in a band for a contact over devices of width w (nm): one row per 0.34 µm, kept
-/// 0.08 above the band's outer edge for li1 and 0.06 inside the diffusion.
+/// Licon centres in a band for a contact over devices of width w (nm), on a 0.34 µm pitch. Each
+/// licon keeps 0.06 of diffusion above and below it, and the li1 over the first one ends 0.255
+/// from the outer rail, clear of a neighbouring row's li1 rail.
 fn licon_rows(band: usize, w: i64) -> Vec<i64> {
     let mut rows = Vec::new();
     if t::band_is_p(band) {
@@ -254,10 +255,6 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
     }
 
     // gate lines, joins and pads
-    let mut gate_area: BTreeMap<usize, i64> = BTreeMap::new();
-    for p in &d.placed {
-        *gate_area.entry(instance.devices[p.device].gate).or_insert(0) += instance.devices[p.device].w * 5 * t::GATE_L;
-    }
     for c in 0..columns {
         let joined = solution.truth(&model::join(c));
         let mut spans: Vec<(i64, i64, usize)> = Vec::new();
@@ -360,6 +357,7 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         }
     }
     check_metal_area(&drawing.shapes)?;
+    let gate_area = drawn_gate_area(&drawing.shapes);
 
     // labels and pins
     let mut labels = Vec::new();
@@ -390,7 +388,7 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
                 let rect = access_rect(instance, solution, &drawing.shapes, net).ok_or(format!("pin {name} has no access point in the solution"))?;
                 labels.push(Label { layer: LabelLayer::Li1, text: name.into(), rect });
                 let input = port.direction == Direction::Input;
-                let area = gate_area.get(&net).copied().unwrap_or(0);
+                let area = gate_area.get(name).copied().unwrap_or(0);
                 pins.push(Pin {
                     name: name.into(),
                     direction: if input { "INPUT".into() } else { "OUTPUT".into() },
@@ -427,6 +425,20 @@ fn access_rect(instance: &Instance, solution: &Solution, shapes: &[Shape], net: 
         }
     }
     None
+}
+
+/// Gate area in nm² on each poly net, as drawn: poly over diffusion.
+fn drawn_gate_area(shapes: &[Shape]) -> BTreeMap<&str, i64> {
+    let mut gates: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for poly in shapes.iter().filter(|s| s.layer == Layer::Poly) {
+        let Some(net) = poly.net.as_deref() else { continue };
+        for diff in shapes.iter().filter(|s| s.layer == Layer::Diff) {
+            if let Some(gate) = poly.rect.intersection(&diff.rect) {
+                gates.entry(net).or_default().push(gate);
+            }
+        }
+    }
+    gates.into_iter().map(|(net, rects)| (net, union_area(&rects))).collect()
 }
 
 /// Every met1 piece away from the rails must meet m1.6.
@@ -499,6 +511,21 @@ mod tests {
         assert_eq!(licon_rows(3, 650), vec![t::mirror(420)]);
         assert_eq!(licon_rows(1, 1000).len(), 3);
         assert!(licon_rows(0, 420).len() == 1);
+    }
+
+    #[test]
+    fn gate_area_is_poly_over_diffusion() {
+        let shape = |layer, rect, net: Option<&str>| Shape { layer, rect, net: net.map(String::from) };
+        let shapes = [
+            shape(Layer::Diff, Rect::new(0, 235, 1000, 885), None),
+            shape(Layer::Poly, Rect::new(400, 105, 550, 2615), Some("A")),
+            shape(Layer::Poly, Rect::new(700, 105, 850, 800), Some("B")),
+            shape(Layer::Poly, Rect::new(1200, 105, 1350, 2615), Some("C")),
+        ];
+        let area = drawn_gate_area(&shapes);
+        assert_eq!(area["A"], 150 * 650);
+        assert_eq!(area["B"], 150 * 565);
+        assert!(!area.contains_key("C"));
     }
 
     #[test]
