@@ -10,7 +10,6 @@ import time
 import z3
 
 SEED = 1
-DEFAULT_RLIMIT = 200_000_000
 
 
 class SolveError(Exception):
@@ -115,7 +114,7 @@ def main(argv=None):
     parser.add_argument("model")
     parser.add_argument("--low", type=int, required=True)
     parser.add_argument("--high", type=int, required=True)
-    parser.add_argument("--rlimit", type=int, default=DEFAULT_RLIMIT)
+    parser.add_argument("--rlimit", type=int, required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:

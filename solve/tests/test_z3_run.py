@@ -65,8 +65,8 @@ def test_empty_model_fails(tmp_path):
 
 def test_command_writes_result_and_fails_without_one(tmp_path):
     out = tmp_path / "z3.json"
-    assert z3_run.main([write(tmp_path, ROW), "--low", "1", "--high", "6", "--out", str(out)]) == 0
+    assert z3_run.main([write(tmp_path, ROW), "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(out)]) == 0
     assert json.loads(out.read_text())["width"] == 3
     missing = tmp_path / "none.json"
-    assert z3_run.main([str(tmp_path / "absent.smt2"), "--low", "1", "--high", "6", "--out", str(missing)]) == 1
+    assert z3_run.main([str(tmp_path / "absent.smt2"), "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(missing)]) == 1
     assert not missing.exists()
