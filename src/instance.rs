@@ -48,7 +48,6 @@ pub struct Rules {
     pub poly_space: i64,
     pub li_space: i64,
     pub gate_half_l: i64,
-    pub edge_poly: i64,
     pub edge_li: i64,
     pub access_clear: i64,
     pub platform_x0: i64,
@@ -186,7 +185,6 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
             poly_space: t::units(t::POLY_SPACE),
             li_space: t::units(t::LI_SPACE),
             gate_half_l: t::units(t::GATE_L / 2),
-            edge_poly: t::units(t::POLY_SPACE / 2),
             edge_li: t::units(t::LI_SPACE / 2),
             // a via's met1 (0.32 wide) keeps m1.2 from a neighbour's mcon pad (0.29 wide)
             access_clear: t::units(t::M1_VIA_ENC2 + t::VIA / 2 + t::M1_SPACE + t::MCON / 2 + t::M1_MCON_ENC2),
