@@ -26,6 +26,12 @@ pub const NFET_FLOOR_NM: i64 = 420;
 pub const SPECIAL_NFET_FLOOR_NM: i64 = 360;
 pub const PFET_FLOOR_NM: i64 = 420;
 
+/// The largest drive, and the most fingers of one device, that the template draws. Both come
+/// from c2_8, the largest cell of the plan, because the model grows with the square of the
+/// device count.
+pub const MAX_DRIVE: i64 = 8;
+pub const MAX_FINGERS: i64 = 8;
+
 /// Inputs plus stage nodes that the exhaustive check will take on. Every rest
 /// state is settled under every input vector, so the work grows as 4^bits.
 pub const MAX_CHECK_BITS: usize = 14;
@@ -321,6 +327,9 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
             let drive = drive.into_inner();
             if drive < 1 {
                 return Err(error(line, format!("drive {drive} must be 1 or more")));
+            }
+            if drive > MAX_DRIVE {
+                return Err(error(line, format!("drive {drive} is over {MAX_DRIVE}, the largest drive the template draws")));
             }
             drive
         }
@@ -981,15 +990,24 @@ pub fn netlist(spec: &Spec) -> Result<Netlist, SpecError> {
                     Some((_, width)) => (width.nm, width.line),
                     None => stage_width.map_or((default, stage.line), |width| (width.nm, width.line)),
                 };
-                let width_nm = width_nm * scale;
+                let width_nm = width_nm.saturating_mul(scale);
                 let (band, floor) = match polarity {
                     Polarity::N => (NFET_BAND_NM, SPECIAL_NFET_FLOOR_NM),
                     Polarity::P => (PFET_BAND_NM, PFET_FLOOR_NM),
                 };
-                let fingers = (width_nm + band - 1) / band;
-                let finger_nm = width_nm / fingers / GRID_NM * GRID_NM;
+                let fingers = width_nm / band + i64::from(width_nm % band != 0);
 
                 let kind = if polarity == Polarity::N { "nfet" } else { "pfet" };
+                if fingers > MAX_FINGERS {
+                    return Err(spec.error(
+                        line,
+                        format!(
+                            "{kind} {name} (stage {}, gate {}) folds into {fingers} fingers, over the {MAX_FINGERS} that the template draws",
+                            stage.output, device.gate
+                        ),
+                    ));
+                }
+                let finger_nm = width_nm / fingers / GRID_NM * GRID_NM;
                 if finger_nm < floor {
                     let size = if fingers == 1 {
                         format!("is {} um wide", format_um(finger_nm))

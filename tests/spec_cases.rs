@@ -72,6 +72,11 @@ fn garbled_specs_fail() {
         ("", "1: missing field `name`"),
         ("name = \"x\"\ninputs = []\noutputs = [\"Y\"]\nstate = \"Y = 1\"\n", "2: inputs must name at least one net"),
         (&c2_with("", "", 0), "5: drive 0 must be 1 or more"),
+        (&c2_with("", "", 9), "5: drive 9 is over 8, the largest drive the template draws"),
+        (&c2_with("", "", i64::MAX), &format!("5: drive {} is over 8, the largest drive the template draws", i64::MAX)),
+        (&c2_with("nfet_w = 5.205", "", 1), "11: nfet MN0 (stage SN, gate A) folds into 9 fingers, over the 8 that the template draws"),
+        (&c2_with("", "nfet_w = 0.66", 8), "17: nfet MN5 (stage Q, gate SN) folds into 9 fingers, over the 8 that the template draws"),
+        (&c2_with("pfet_w = 1e9", "", 1), "11: pfet MP0 (stage SN, gate A) folds into 1000000000 fingers, over the 8 that the template draws"),
         (&c2_with("nfet_w = 0.4213", "", 1), "11: nfet_w of stage SN: width 0.4213 um is off the 5 nm grid"),
         (&c2_with("widths = { C = 0.5 }", "", 1), "11: widths names C, which gates no device of stage SN"),
         (&c2_with("", "", 1).replace("Q&(A|B)\"", "Q&(A|B\""), "4: state \"Q = A&B | Q&(A|B\": missing ')'"),
@@ -226,6 +231,17 @@ fn drive_folds_the_output_stage() {
         assert_eq!(device(&netlist, name).w_nm, 1000);
     }
     assert_eq!(device(&netlist, "MN0").w_nm, 650);
+}
+
+#[test]
+fn the_largest_drive_and_finger_count_are_drawn() {
+    let netlist = build_text(&c2_with("", "", 8)).unwrap();
+    assert_eq!(netlist.devices.len(), 26);
+    assert_eq!(device(&netlist, "MN5_7").w_nm, 650);
+    assert_eq!(device(&netlist, "MP5_7").w_nm, 1000);
+
+    let netlist = build_text(&c2_with("nfet_w = 5.2", "", 1)).unwrap();
+    assert_eq!(device(&netlist, "MN0_7").w_nm, 650);
 }
 
 #[test]
