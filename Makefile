@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library check tests cargo-test python-test rails FORCE
+.PHONY: all setup library redraw check tests cargo-test python-test rails FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -21,7 +21,9 @@ all:
 
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
-	@$(STAGE) "signoff run" 25 signoff run signoff/yamuk.toml; status=$$?; cat signoff/pending; exit $$status
+	@$(STAGE) "signoff run" 23 signoff run signoff/yamuk.toml; status=$$?; \
+	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
+	cat signoff/pending; exit $$status
 
 # set-up
 setup: .venv/.installed $(YAMUK) $(SITE_LEF)
@@ -44,6 +46,10 @@ library: $(GDS) $(LEF)
 
 build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) .venv/.installed
 	$(YAMUK) build $< --out build
+
+# every cell drawn again from its last z3 result, with no new solve
+redraw: $(YAMUK)
+	@for cell in $(CELLS); do $(YAMUK) draw cells/$$cell.toml --out build || exit 1; done
 
 # tests, in this order
 tests: cargo-test python-test rails
