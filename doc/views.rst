@@ -27,12 +27,12 @@ The Magic view
 
 Magic has no types for implants or for areaid.standardc. It generates them from the device types when it writes GDS, and ORs in the mask hints of the cell. So the writer paints the drawing as Magic's tile types (scnmos, scpmoshvt, ndiffc, polycont, locali, viali, metal1 and so on) and stores hvtp, npc, nsdm, psdm and areaid.standardc as the properties MASKHINTS_HVTP, MASKHINTS_NPC, MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_STDCELL. The cell outline is the property FIXED_BBOX, and the LEF class, site and symmetry are properties too. The timestamp is 0, so that two builds give the same file.
 
-The fault mag_strap_moved in signoff/yamuk-mag.toml moves one signal li1 strap of the .mag writer's output by one track (0.34 µm) onto the li1 of another net. On c2_1 it shorts Q to SN. Its build step redraws every cell from the last z3 result and fails unless the GDS and LEF are byte for byte the same as before, so the first run is not affected. In a copy with the patch applied and the cells redrawn, both configurations were also run with --only. The Magic view failed lvs, drc (li.5) and abutment, while the GDS passed drc, abutment, lvs and lef.
+The fault mag_strap_moved in signoff/yamuk-mag.toml moves one signal li1 strap of the .mag writer's output by one track (0.34 µm) onto the li1 of another net. On c2_1 it shorts Q to SN. Its build step redraws every cell from the last z3 result and fails unless the GDS and LEF are byte for byte the same as before, so the first run is not affected. In a copy of the tree of commit 9fa20ad with the patch applied and the cells redrawn, both configurations were also run with --only, outside CI. The Magic view failed lvs, drc (li.5) and abutment, while the GDS passed drc, abutment, lvs and lef.
 
 Known differences
 -----------------
 
-These were seen on the 7-site c2_1 drawn by the trunk model, in the tree that added this document. ``signoff extract signoff/yamuk-mag.toml yamuk__c2_1`` wrote build/extracted/yamuk__c2_1.gds from the .mag, and the KLayout script below compared it with build/gds/yamuk__c2_1.gds, layer by layer and by label.
+These were seen on the 7-site c2_1 of the trunk model, drawn by ``make redraw`` with the generator of commit db62dc6 from the z3 result of a ``make`` run on this machine. ``signoff extract signoff/yamuk-mag.toml yamuk__c2_1`` wrote build/extracted/yamuk__c2_1.gds from the .mag, and the KLayout script below compared it with build/gds/yamuk__c2_1.gds, layer by layer and by label.
 
 .. list-table::
    :header-rows: 1
