@@ -96,3 +96,43 @@ A second reading of the plan found two cases that it did not cover yet.
      - Not built yet, on the pending list.
    * - The mutex overlap bench must load each grant at zero and at max_capacitance in all four combinations and report the worst, for the mismatch samples too.
      - Not built yet, on the pending list.
+
+Grid model
+----------
+
+A reader of the reworked "Placement and routing model" found five faults in the grid model, recorded as G1 to G5 under "Grid model" in *Design review of the architecture*. The grid model is not in the product yet, so most of the fixes wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - z3 keeps one of the four equal layouts of c2_1, and CP-SAT may return another, which pinned into z3's model is unsat, so a fixed seed would report a disagreement on every run.
+     - serious
+     - Each solution is pinned into the other model without its symmetry constraints.
+     - Not built yet: the CP-SAT runner and its test that pins a mirrored and a half-exchanged copy of a known layout (pending row yamuk-plan:solve:cpsat_agreement).
+   * - G2
+     - The lower gate channel mirrored about y = 2.72 lies at 4.095 to 4.465 um, so the pads of the upper half block tracks 11 to 13, not 9 to 11 as the plan said.
+     - serious
+     - Pad blocking comes from the mirrored geometry, k to 15 - k.
+     - Not built yet: the grid model and its template test of the map (pending row yamuk-plan:model:grid).
+   * - G3
+     - Two mcons on tracks 3 and 4 leave 0.17 um against ct.2's 0.19 um, and their met1 pads 0.11 um against m1.2's 0.14 um, whatever their nets.
+     - serious
+     - No two cuts and their pads on neighbouring points whatever their nets, and li.6 and m1.6 area for stubs.
+     - Not built yet: the grid model and its test that refuses two same-net mcons on neighbouring tracks (pending row yamuk-plan:model:grid).
+   * - G4
+     - Caps of 60 s for c2_1 and 180 s for every other central cell take the whole solve stage on two cores for z3 alone.
+     - serious
+     - The solve stage has 12 minutes and signoff 21, split into 19 for the main run and 2 for the Magic views. c2_1 gets 30 s of z3 on one core and any central cell 90 s, as benchmark figures.
+     - The stage times that ``make`` and ``make check`` print. Not built yet: ``make bench-solve`` (pending row yamuk-plan:bench:solve).
+   * - G5
+     - Contact spacing alone may set c2_1's width, so with poly.2 dropped the objective gains nothing and drc may pass by chance.
+     - serious
+     - The planted patch drops a spacing constraint that the width objective exploits on the cell it runs on.
+     - Not built yet: the fault entry (pending row yamuk-plan:fault:poly2_dropped).
