@@ -16,9 +16,9 @@ class SolveError(Exception):
     pass
 
 
-def solver(rlimit):
+def solver(rlimit, ctx=None):
     z3.set_param("parallel.enable", False)
-    s = z3.Solver()
+    s = z3.Solver(ctx=ctx)
     s.set("random_seed", SEED)
     s.set("rlimit", rlimit)
     return s
@@ -32,8 +32,8 @@ def rlimit_count(s):
     raise SolveError("z3 statistics have no rlimit count")
 
 
-def load(model_path, rlimit):
-    s = solver(rlimit)
+def load(model_path, rlimit, ctx=None):
+    s = solver(rlimit, ctx)
     try:
         s.from_file(model_path)
     except z3.Z3Exception as e:
@@ -44,7 +44,8 @@ def load(model_path, rlimit):
 
 
 def check_width(s, width_var, width):
-    s.push()
+    # No push: in incremental mode the default solver is slower. On the trunk model of c2_1,
+    # W = 7 was sat in 166 s without it and in 296 s with it.
     s.add(width_var == width)
     started = time.monotonic()
     answer = s.check()
@@ -53,7 +54,6 @@ def check_width(s, width_var, width):
     model = s.model() if answer == z3.sat else None
     if answer == z3.unknown:
         result["reason"] = s.reason_unknown()
-    s.pop()
     return result, model
 
 
@@ -91,12 +91,13 @@ def size_of(s):
 def solve(model_path, low, high, rlimit):
     if not os.path.isfile(model_path):
         raise SolveError(f"{model_path}: no such model")
-    width_var = z3.Int("W")
     tries = []
     for width in range(low, high + 1):
-        # a fresh solver for every width, so one width's answer never depends on the others
-        s = load(model_path, rlimit)
-        result, model = check_width(s, width_var, width)
+        # A fresh context for every width, so one width's answer never depends on the others
+        # and its rlimit count is its own, not the sum since the first width.
+        ctx = z3.Context()
+        s = load(model_path, rlimit, ctx)
+        result, model = check_width(s, z3.Int("W", ctx), width)
         tries.append(result)
         print(f"z3_run: W = {width}: {result['answer']} in {result['seconds']} s, rlimit {result['rlimit']}", flush=True)
         if result["answer"] == "unknown":

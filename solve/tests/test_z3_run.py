@@ -70,3 +70,12 @@ def test_command_writes_result_and_fails_without_one(tmp_path):
     missing = tmp_path / "none.json"
     assert z3_run.main([str(tmp_path / "absent.smt2"), "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(missing)]) == 1
     assert not missing.exists()
+
+
+def test_each_width_counts_on_its_own(tmp_path):
+    path = write(tmp_path, ROW)
+    whole = z3_run.solve(path, 1, 6, 10_000_000)["tries"]
+    alone = z3_run.solve(path, 3, 3, 10_000_000)["tries"]
+    assert [t["width"] for t in whole] == [1, 2, 3]
+    assert alone[0]["rlimit"] == whole[2]["rlimit"]
+    assert alone[0]["answer"] == whole[2]["answer"] == "sat"
