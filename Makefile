@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library redraw check tests cargo-test python-test rails FORCE
+.PHONY: all setup library redraw check tests cargo-test python-test rails bench-solve FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -68,3 +68,7 @@ rails: $(CELLS:%=rails-%)
 
 rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
 	$(YAMUK) rails $^ yamuk__$*
+
+# z3 search figures for c2_1 and c2r_1
+bench-solve: $(YAMUK) .venv/.installed
+	$(PYTHON) solve/bench_solve.py

@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 
@@ -11,15 +12,31 @@ import z3
 
 SEED = 1
 
+# A model with a bit-vector W is bit-blasted whole and handed to z3's SAT solver. On c2_1
+# this proved W = 4 unsat in 5 s, where the default solver took 7 s, and over 400 s after a
+# push. The SAT solver takes no Int, so a model with an Int W goes to the default solver.
+TACTICS = ("simplify", "propagate-values", "solve-eqs", "card2bv", "bit-blast", "sat")
+PARAMS = {"random_seed": SEED}
+
+DECLARATION = re.compile(r"\(declare-const\s+([^\s()|]+)\s+(Bool|Int|\(_\s+BitVec\s+(\d+)\s*\))\s*\)")
+
 
 class SolveError(Exception):
     pass
 
 
-def solver(rlimit, ctx=None):
+def settings(kind, rlimit):
+    chosen = {"solver": kind, "parallel.enable": False, **PARAMS, "rlimit": rlimit}
+    if kind == "bit-blast":
+        chosen["tactics"] = list(TACTICS)
+    return chosen
+
+
+def solver(kind, ctx, rlimit):
     z3.set_param("parallel.enable", False)
-    s = z3.Solver(ctx=ctx)
-    s.set("random_seed", SEED)
+    s = z3.Then(*TACTICS, ctx=ctx).solver() if kind == "bit-blast" else z3.Solver(ctx=ctx)
+    for name, value in PARAMS.items():
+        s.set(name, value)
     s.set("rlimit", rlimit)
     return s
 
@@ -32,94 +49,125 @@ def rlimit_count(s):
     raise SolveError("z3 statistics have no rlimit count")
 
 
+def declarations(model_path):
+    if not os.path.isfile(model_path):
+        raise SolveError(f"{model_path}: no such model")
+    with open(model_path) as f:
+        text = f.read()
+    return {name: int(bits) if bits else sort for name, sort, bits in DECLARATION.findall(text)}
+
+
+def solver_kind(sorts):
+    return "default" if sorts.get("W") == "Int" else "bit-blast"
+
+
+def constant(name, sort, ctx=None):
+    if sort == "Bool":
+        return z3.Bool(name, ctx)
+    if sort == "Int":
+        return z3.Int(name, ctx)
+    return z3.BitVec(name, sort, ctx)
+
+
+def width_var(model_path, ctx=None):
+    sorts = declarations(model_path)
+    if "W" not in sorts:
+        raise SolveError(f"{model_path}: the model declares no W")
+    return constant("W", sorts["W"], ctx)
+
+
 def load(model_path, rlimit, ctx=None):
-    s = solver(rlimit, ctx)
+    sorts = declarations(model_path)
+    s = solver(solver_kind(sorts), ctx, rlimit)
     try:
         s.from_file(model_path)
     except z3.Z3Exception as e:
         raise SolveError(f"{model_path}: {str(e)[:400]}") from e
     if len(s.assertions()) == 0:
         raise SolveError(f"{model_path}: the model asserts nothing")
+    if "W" not in sorts:
+        raise SolveError(f"{model_path}: the model declares no W")
     return s
 
 
-def check_width(s, width_var, width):
-    # No push: in incremental mode the default solver is slower. On the trunk model of c2_1,
-    # W = 7 was sat in 166 s without it and in 296 s with it.
-    s.add(width_var == width)
+def model_values(model, sorts, ctx):
+    values = {}
+    for name, sort in sorts.items():
+        value = model.eval(constant(name, sort, ctx), model_completion=True)
+        if z3.is_true(value):
+            values[name] = True
+        elif z3.is_false(value):
+            continue
+        elif z3.is_int_value(value) or z3.is_bv_value(value):
+            values[name] = value.as_long()
+        else:
+            raise SolveError(f"unexpected value for {name}: {value}")
+    return values
+
+
+def check_width(model_path, width, rlimit):
+    # A fresh context for every width, so one width's answer never depends on the others and
+    # the rlimit count of its statistics is this width's own, not the sum since the start.
+    ctx = z3.Context()
+    s = load(model_path, rlimit, ctx)
+    size = {"variables": len(declarations(model_path)), "assertions": len(s.assertions())}
+    w = width_var(model_path, ctx)
+    if z3.is_bv(w) and not 0 <= width < 2 ** w.size():
+        raise SolveError(f"{model_path}: width {width} does not fit W of {w.size()} bits")
+    s.add(w == width)
+
     started = time.monotonic()
     answer = s.check()
     elapsed = time.monotonic() - started
     result = {"width": width, "answer": str(answer), "seconds": round(elapsed, 3), "rlimit": rlimit_count(s)}
-    model = s.model() if answer == z3.sat else None
     if answer == z3.unknown:
         result["reason"] = s.reason_unknown()
-    return result, model
+    return result, s, size
 
 
-def model_values(model):
-    values = {}
-    for decl in model.decls():
-        value = model[decl]
-        if z3.is_true(value):
-            values[decl.name()] = True
-        elif z3.is_false(value):
-            continue
-        elif z3.is_int_value(value):
-            values[decl.name()] = value.as_long()
-        else:
-            raise SolveError(f"unexpected value for {decl.name()}: {value}")
-    return values
-
-
-def size_of(s):
-    assertions = s.assertions()
-    names = set()
-    todo = list(assertions)
-    seen = set()
-    while todo:
-        e = todo.pop()
-        if e.get_id() in seen:
-            continue
-        seen.add(e.get_id())
-        if z3.is_const(e) and e.decl().kind() == z3.Z3_OP_UNINTERPRETED:
-            names.add(e.decl().name())
-        todo.extend(e.children())
-    return {"variables": len(names), "assertions": len(assertions)}
-
-
-def solve(model_path, low, high, rlimit):
-    if not os.path.isfile(model_path):
-        raise SolveError(f"{model_path}: no such model")
+def search(model_path, low, high, rlimit, label):
     tries = []
     for width in range(low, high + 1):
-        # A fresh context for every width, so one width's answer never depends on the others
-        # and its rlimit count is its own, not the sum since the first width.
-        ctx = z3.Context()
-        s = load(model_path, rlimit, ctx)
-        result, model = check_width(s, z3.Int("W", ctx), width)
+        result, s, size = check_width(model_path, width, rlimit)
         tries.append(result)
-        print(f"z3_run: W = {width}: {result['answer']} in {result['seconds']} s, rlimit {result['rlimit']}", flush=True)
+        print(f"z3_run: {label} W = {width}: {result['answer']} in {result['seconds']} s, rlimit {result['rlimit']}", flush=True)
         if result["answer"] == "unknown":
-            raise SolveError(f"width {width}: z3 answered unknown ({result.get('reason', '')})")
+            raise SolveError(f"{label} width {width}: z3 answered unknown ({result.get('reason', '')})")
         if result["answer"] == "sat":
-            values = model_values(model)
-            if values.get("W") != width:
-                raise SolveError(f"width {width}: the model gives W = {values.get('W')}")
-            return {"width": width, "tries": tries, "size": size_of(s), "seed": SEED, "rlimit_limit": rlimit, "values": values}
-    raise SolveError(f"no width from {low} to {high} sites is satisfiable")
+            return width, tries, s, size
+    raise SolveError(f"{label}: no width from {low} to {high} sites is satisfiable")
+
+
+def solve(model_path, low, high, rlimit, bound=None):
+    sorts = declarations(model_path)
+    result = {"seed": SEED, "rlimit_limit": rlimit, "settings": settings(solver_kind(sorts), rlimit), "bound": None, "bound_tries": []}
+
+    # placement bound
+    if bound is not None:
+        low, result["bound_tries"], _, result["bound_size"] = search(bound, low, high, rlimit, "placement")
+        result["bound"] = low
+        result["bound_settings"] = settings(solver_kind(declarations(bound)), rlimit)
+
+    # full model
+    width, result["tries"], s, result["size"] = search(model_path, low, high, rlimit, "full model")
+    values = model_values(s.model(), sorts, s.ctx)
+    if values.get("W") != width:
+        raise SolveError(f"width {width}: the model gives W = {values.get('W')}")
+    result.update(width=width, values=values)
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("model")
+    parser.add_argument("--bound", help="placement part of the model, searched first for a lower bound")
     parser.add_argument("--low", type=int, required=True)
     parser.add_argument("--high", type=int, required=True)
     parser.add_argument("--rlimit", type=int, required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        result = solve(args.model, args.low, args.high, args.rlimit)
+        result = solve(args.model, args.low, args.high, args.rlimit, args.bound)
     except SolveError as e:
         print(f"z3_run: {e}", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@ use std::process::Command;
 const USAGE: &str = "usage:
   yamuk build CELL.toml [--out DIR] [--rlimit N]   spec to CDL, model, z3, GDS, .mag and LEF
   yamuk draw CELL.toml [--out DIR]                 draw again from the last z3 result
+  yamuk model CELL.toml --out FILE [--placement] [--no-symmetry]
+                                                   the SMT-LIB2 model alone, or its placement part
   yamuk site --out FILE                            the yamuk_double site LEF
   yamuk rails GDS LEF CELL                         the rail test of a built cell";
 
@@ -42,6 +44,18 @@ fn dispatch(args: &[String]) -> Result<(), String> {
                 None => DEFAULT_RLIMIT,
             };
             build(Path::new(spec_path), &out, rlimit, command == "build")
+        }
+        "model" => {
+            let spec_path = rest.first().filter(|a| !a.starts_with("--")).ok_or(USAGE)?;
+            let out = option(rest, "--out")?.ok_or(USAGE)?;
+            let options = model::Options {
+                placement_only: rest.iter().any(|a| a == "--placement"),
+                symmetry: !rest.iter().any(|a| a == "--no-symmetry"),
+                ranks: !rest.iter().any(|a| a == "--no-ranks"),
+            };
+            let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
+            let inst = instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))?;
+            write_text(Path::new(&out), &model::write(&inst, &options))
         }
         "site" => {
             let out = option(rest, "--out")?.ok_or(USAGE)?;
@@ -84,15 +98,19 @@ fn build(spec_path: &Path, out: &Path, rlimit: u64, solve: bool) -> Result<(), S
     let inst = instance::from_netlist(&netlist).map_err(|e| format!("{}: {e}", spec_path.display()))?;
     let instance_path = solve_dir.join("instance.json");
     let model_path = solve_dir.join("model.smt2");
+    let bound_path = solve_dir.join("placement.smt2");
     let result_path = solve_dir.join("z3.json");
     write_text(&instance_path, &serde_json::to_string_pretty(&inst).map_err(|e| e.to_string())?)?;
-    write_text(&model_path, &model::write(&inst))?;
+    write_text(&model_path, &model::write(&inst, &model::Options::default()))?;
+    write_text(&bound_path, &model::write(&inst, &model::Options { placement_only: true, symmetry: true, ranks: false }))?;
 
     if solve {
         let python = std::env::var("YAMUK_PYTHON").unwrap_or(".venv/bin/python".into());
         let status = Command::new(&python)
             .arg("solve/z3_run.py")
             .arg(&model_path)
+            .arg("--bound")
+            .arg(&bound_path)
             .args(["--low", &inst.min_sites.to_string(), "--high", &inst.max_sites.to_string()])
             .args(["--rlimit", &rlimit.to_string()])
             .arg("--out")

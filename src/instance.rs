@@ -44,13 +44,23 @@ pub struct Rules {
     pub gate_over_empty: i64,
     pub pad_half_w: i64,
     pub pad_li_half_w: i64,
+    pub li_half_w: i64,
     pub pad_shift: i64,
     pub poly_space: i64,
     pub li_space: i64,
     pub gate_half_l: i64,
     pub edge_li: i64,
+    /// The router's met1 at an access point keeps m1.2 from an mcon pad this far away, and from
+    /// a met1 wire `access_wire` away.
     pub access_clear: i64,
+    pub access_wire: i64,
     pub platform_x0: i64,
+    /// Two mcons two grid lines apart on close levels keep m1.2 between their pads.
+    pub mcon_pitch: i64,
+    /// Two levels closer than this put mcons or their pads within ct.2 or m1.2.
+    pub mcon_close: i64,
+    /// A met1 stub of two points side by side meets m1.6 from this distance between them.
+    pub met1_stub: i64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -154,8 +164,8 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
     let n_count = devices.iter().filter(|d| !d.p).count() as i64;
     let p_count = devices.iter().filter(|d| d.p).count() as i64;
     let fullest = ((n_count + 1) / 2).max((p_count + 1) / 2);
-    // room for one diffusion break and two routing channels
-    let columns = fullest as usize + 3;
+    // room for one diffusion break and one routing channel
+    let columns = fullest as usize + 2;
 
     // a strip of the fullest band, contacted at both ends and shared inside
     let least = 2 * t::FIRST_CONTACT + 2 * t::CONTACT_TO_GATE + (fullest - 1) * t::GATE_TO_GATE;
@@ -181,6 +191,7 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
             gate_over_empty: t::units(t::CONTACT_TO_DIFF_EDGE + t::POLY_DIFF_SPACE + t::GATE_L / 2),
             pad_half_w: t::units(t::PAD_W / 2),
             pad_li_half_w: t::units(t::PAD_LI_W / 2),
+            li_half_w: t::units(t::LI_W / 2),
             pad_shift: t::units(t::PAD_SHIFT),
             poly_space: t::units(t::POLY_SPACE),
             li_space: t::units(t::LI_SPACE),
@@ -188,7 +199,20 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
             edge_li: t::units(t::LI_SPACE / 2),
             // a via's met1 (0.32 wide) keeps m1.2 from a neighbour's mcon pad (0.29 wide)
             access_clear: t::units(t::M1_VIA_ENC2 + t::VIA / 2 + t::M1_SPACE + t::MCON / 2 + t::M1_MCON_ENC2),
+            access_wire: t::units(t::M1_VIA_ENC2 + t::VIA / 2 + t::M1_SPACE + t::M1_W / 2),
             platform_x0: t::units(t::platform_x(0)),
+            mcon_pitch: t::units(t::MCON + 2 * t::M1_MCON_ENC2 + t::M1_SPACE),
+            mcon_close: t::units(t::MCON + 2 * t::M1_MCON_ENC + t::M1_SPACE),
+            met1_stub: t::units(met1_stub_nm()),
         },
     })
+}
+
+/// The least distance between two met1 points side by side, one with an mcon pad, whose union
+/// meets m1.6, rounded up to the 5 nm grid.
+pub fn met1_stub_nm() -> i64 {
+    let pad = (t::MCON + 2 * t::M1_MCON_ENC2) * (t::MCON + 2 * t::M1_MCON_ENC);
+    let wire = (t::M1_AREA_NM2 - pad + t::M1_W - 1) / t::M1_W;
+    let d = wire - t::M1_W / 2 + (t::MCON / 2 + t::M1_MCON_ENC2);
+    (d + 4) / 5 * 5
 }

@@ -208,21 +208,29 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         }
         let x = d.slot_x[s];
         let name = net_name(net);
-        let rows = licon_rows(b, w);
+        let kind = t::STRAPS
+            .into_iter()
+            .find(|&k| {
+                let drawn = model::strap_kind(b, s, k);
+                drawn == "true" || solution.truth(&drawn) || (k == t::Strap::Full && t::band_is_p(b) && !solution.truth(&model::single(b, s)) && !solution.truth(&model::narrow(b, s)))
+            })
+            .unwrap_or(t::Strap::Full);
+        let mut rows = licon_rows(b, w);
         if rows.is_empty() {
             return Err(format!("band {b} slot {s}: a {w} nm device leaves no room for a licon"));
+        }
+        if t::band_is_p(b) {
+            if let Some(fixed) = t::strap_rows(kind) {
+                if w < t::PDIFF_MAX {
+                    return Err(format!("band {b} slot {s}: a {kind:?} contact needs the full band, and a {w} nm device is narrower"));
+                }
+                rows = fixed.iter().map(|&y| if b == 1 { y } else { t::mirror(y) }).collect();
+            }
         }
         for &y in &rows {
             drawing.add(Layer::Licon, Rect::centred(x, y, t::LICON, t::LICON), Some(name));
         }
-        // an nfet strap keeps 0.255 from the outer edge, clear of a neighbour's li1 rail
-        let (n_lo, n_hi) = (t::NDIFF_BOTTOM + 20, t::LEVELS[1] + 115);
-        let (lo, hi) = match b {
-            0 => (n_lo, n_hi),
-            3 => (t::mirror(n_hi), t::mirror(n_lo)),
-            1 => (rows.iter().min().unwrap() - t::LICON / 2 - t::LI_LICON_ENC2, t::PDIFF_TOP - 10),
-            _ => (t::mirror(t::PDIFF_TOP - 10), rows.iter().max().unwrap() + t::LICON / 2 + t::LI_LICON_ENC2),
-        };
+        let (lo, hi) = t::strap_span(b, kind);
         let mut strap = Rect::new(x - t::LI_W / 2, lo, x + t::LI_W / 2, hi);
         match instance.nets[net].kind {
             NetKind::Ground => {
@@ -271,22 +279,14 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
             let (y0, y1) = if h == 0 { (lo, hi) } else { (t::mirror(hi), t::mirror(lo)) };
             spans.push((y0, y1, net));
             if solution.truth(&model::pad(h, c)) {
-                let shift = solution.int(&model::shift(h, c))?;
+                let shift = solution.truth(&model::shift(h, c, true)) as i64 - solution.truth(&model::shift(h, c, false)) as i64;
                 let px = d.gate_x[c] + shift * t::PAD_SHIFT;
                 let py = y_in_half(h, t::PAD_LICON_Y);
                 let name = net_name(net);
                 drawing.add(Layer::Poly, Rect::centred(px, py, t::PAD_W, t::PAD_H), Some(name));
                 drawing.add(Layer::Licon, Rect::centred(px, py, t::LICON, t::LICON), Some(name));
                 let level_y = t::LEVELS[t::CHANNEL_LEVEL[h]];
-                let mut li = Rect::centred(px, py, t::PAD_LI_W, t::LICON).union(&Rect::centred(px, level_y, t::PAD_LI_W, t::LI_W));
-                // reach every slot beside the pad that carries the same net, so that two pads
-                // of one net on neighbouring gates merge instead of leaving a notch
-                for side in 0..2 {
-                    if solution.truth(&model::point(0, c + side, t::CHANNEL_LEVEL[h], net)) {
-                        let sx = d.slot_x[c + side];
-                        li = li.union(&Rect::centred(sx, level_y, t::LI_W, t::LI_W));
-                    }
-                }
+                let li = Rect::centred(px, py, t::PAD_LI_W, t::LICON).union(&Rect::centred(d.gate_x[c], level_y, t::LI_W, t::LI_W));
                 drawing.add(Layer::Li1, li, Some(name));
             }
         }
@@ -301,38 +301,41 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         }
     }
 
-    // routing: vertical runs at each slot in li1 and met1, then the trunks and the mcons
-    let routed = instance.signal_nets();
-    for &n in &routed {
+    // routing: every point of a net, joined to its neighbours of the same net
+    let line_x = |v: usize| if v % 2 == 0 { d.slot_x[v / 2] } else { d.gate_x[v / 2] };
+    let lines = 2 * columns + 1;
+    for &n in &instance.signal_nets() {
         let name = net_name(n);
         for layer in 0..2 {
             let (draw_layer, w) = if layer == 0 { (Layer::Li1, t::LI_W) } else { (Layer::Met1, t::M1_W) };
-            for s in 0..slots {
-                let x = d.slot_x[s];
-                let mut run: Option<(usize, usize)> = None;
-                for l in 0..=t::LEVELS.len() {
-                    let on = l < t::LEVELS.len()
-                        && model::layer_has_level(layer, l)
-                        && solution.truth(&model::point(layer, s, l, n));
-                    match (on, run) {
-                        (true, None) => run = Some((l, l)),
-                        (true, Some((first, _))) => run = Some((first, l)),
-                        (false, Some((first, last))) => {
-                            // met1 points on their own are the trunk's, drawn below
-                            if layer == 0 || last > first {
-                                drawing.add(draw_layer, Rect::new(x - w / 2, t::LEVELS[first] - w / 2, x + w / 2, t::LEVELS[last] + w / 2), Some(name));
-                            }
-                            run = None;
+            let on = |v: usize, l: usize| v < lines && model::has_point(layer, v, l) && solution.truth(&model::point(layer, v, l, n));
+            for v in 0..lines {
+                for l in 0..t::LEVELS.len() {
+                    if !on(v, l) {
+                        continue;
+                    }
+                    let (x, y) = (line_x(v), t::LEVELS[l]);
+                    drawing.add(draw_layer, Rect::centred(x, y, w, w), Some(name));
+                    for (u, m) in model::neighbours(lines, layer, v, l) {
+                        if (u, m) > (v, l) && on(u, m) {
+                            let (x2, y2) = (line_x(u), t::LEVELS[m]);
+                            drawing.add(draw_layer, Rect::new(x - w / 2, y - w / 2, x2 + w / 2, y2 + w / 2), Some(name));
                         }
-                        (false, None) => {}
+                    }
+                    // four points of one net in a square are filled, so no hole is left
+                    let step = 1;
+                    for m in model::level_neighbours(layer, l) {
+                        if m > l && on(v, m) && on(v + step, l) && on(v + step, m) {
+                            drawing.add(draw_layer, Rect::new(x - w / 2, y - w / 2, line_x(v + step) + w / 2, t::LEVELS[m] + w / 2), Some(name));
+                        }
                     }
                 }
             }
         }
-        for s in 0..slots {
+        for v in 0..lines {
             for &l in &t::MET1_LEVELS {
-                if solution.truth(&model::mcon(s, l, n)) {
-                    let (x, y) = (d.slot_x[s], t::LEVELS[l]);
+                if solution.truth(&model::mcon(v, l, n)) {
+                    let (x, y) = (line_x(v), t::LEVELS[l]);
                     drawing.add(Layer::Mcon, Rect::centred(x, y, t::MCON, t::MCON), Some(name));
                     drawing.add(
                         Layer::Met1,
@@ -341,19 +344,6 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
                     );
                 }
             }
-        }
-        if !solution.truth(&model::trunk(n)) {
-            continue;
-        }
-        let level = (0..t::LEVELS.len())
-            .find(|&l| solution.truth(&model::trunk_level(n, l)))
-            .ok_or(format!("net {name} has no trunk level"))?;
-        let (lo, hi) = (solution.int(&model::trunk_lo(n))? as usize, solution.int(&model::trunk_hi(n))? as usize);
-        let (x0, x1, y) = (d.slot_x[lo], d.slot_x[hi], t::LEVELS[level]);
-        if solution.truth(&model::trunk_metal(n)) {
-            drawing.add(Layer::Met1, Rect::new(x0 - t::M1_W / 2, y - t::M1_W / 2, x1 + t::M1_W / 2, y + t::M1_W / 2), Some(name));
-        } else if hi > lo {
-            drawing.add(Layer::Li1, Rect::new(x0 - t::LI_W / 2, y - t::LI_W / 2, x1 + t::LI_W / 2, y + t::LI_W / 2), Some(name));
         }
     }
     check_metal_area(&drawing.shapes)?;

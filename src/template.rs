@@ -65,7 +65,7 @@ pub const PAD_SHIFT: i64 = 60;
 pub const PAD_LI_W: i64 = LICON + 2 * LI_LICON_ENC2; // 330
 pub const PAD_LICON_Y: i64 = (NPC_BOTTOM + NPC_TOP) / 2; // 1160
 
-/// Routing levels, one y a level, lower half first. Levels 6 and 7 lie under the middle rail and
+/// Grid levels, one y a level, lower half first. Levels 6 and 7 lie under the middle rail and
 /// carry li1 only. Levels 0, 1, 12 and 13 sit 60 nm below the kit's tracks in the nfet bands so
 /// that a wire there keeps li.3 from a gate-contact pad; the others are the kit's tracks.
 pub const LEVELS: [i64; 14] = [
@@ -74,8 +74,104 @@ pub const LEVELS: [i64; 14] = [
 pub const CHANNEL_LEVEL: [usize; 2] = [2, 11];
 /// Levels where an access point may lie: the kit's horizontal tracks clear of the rails.
 pub const ACCESS_LEVELS: [usize; 8] = [2, 3, 4, 5, 8, 9, 10, 11];
-/// Levels where met1 may run.
+/// Levels where met1 may run, and where an mcon may sit.
 pub const MET1_LEVELS: [usize; 10] = [1, 2, 3, 4, 5, 8, 9, 10, 11, 12];
+
+/// The level that mirrors `level` about the middle rail.
+pub fn mirror_level(level: usize) -> usize {
+    LEVELS.len() - 1 - level
+}
+
+/// Kit track k lies at y = 0.17 + 0.34 k.
+pub fn track_y(k: i64) -> i64 {
+    170 + 340 * k
+}
+
+/// The li1 of a gate-contact pad in a half: the licon's enclosure joined to a point on the
+/// channel level, as (bottom, top).
+pub fn pad_li_span(half: usize) -> (i64, i64) {
+    let lower = (PAD_LICON_Y - LICON / 2, LEVELS[CHANNEL_LEVEL[0]] + LI_W / 2);
+    if half == 0 { lower } else { (mirror(lower.1), mirror(lower.0)) }
+}
+
+fn crowds(span: (i64, i64), y: i64) -> bool {
+    y + LI_W / 2 + LI_SPACE > span.0 && y - LI_W / 2 - LI_SPACE < span.1
+}
+
+/// Kit tracks that a pad blocks for li1 of another net running past it.
+pub fn pad_blocked_tracks(half: usize) -> Vec<i64> {
+    (0..16).filter(|&k| crowds(pad_li_span(half), track_y(k))).collect()
+}
+
+/// Grid levels that a pad blocks for li1 of another net running past it.
+pub fn pad_blocked_levels(half: usize) -> Vec<usize> {
+    (0..LEVELS.len()).filter(|&l| crowds(pad_li_span(half), LEVELS[l])).collect()
+}
+
+/// The lowest licon row of a full pfet band, nearest the channel, and the one above it.
+pub const LOW_LICON_Y: i64 = PDIFF_TOP - PDIFF_MAX + DIFF_LICON_ENC2 + LICON / 2;
+pub const MID_LICON_Y: i64 = LOW_LICON_Y + LICON + LICON_SPACE;
+
+/// How a pfet contact is drawn. Between full-width devices a contact has the two licons
+/// nearest the channel, or only the lowest one, so that its li1 stays clear of the level under
+/// the middle rail and of the levels above it. Next to a narrower device the licons are placed
+/// from the rail side down, and the li1 covers the whole band.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Strap {
+    Full,
+    Single,
+    Narrow,
+}
+
+pub const STRAPS: [Strap; 3] = [Strap::Full, Strap::Single, Strap::Narrow];
+
+/// Licon centres of a pfet contact in the lower band, or None where the kind has no fixed rows.
+pub fn strap_rows(kind: Strap) -> Option<Vec<i64>> {
+    match kind {
+        Strap::Full => Some(vec![LOW_LICON_Y, MID_LICON_Y]),
+        Strap::Single => Some(vec![LOW_LICON_Y]),
+        Strap::Narrow => None,
+    }
+}
+
+/// Vertical extent of the li1 of a diffusion contact in a band, as (bottom, top). In an nfet
+/// band every contact is the same; in a pfet band it depends on the kind.
+pub fn strap_span(band: usize, kind: Strap) -> (i64, i64) {
+    let lower = if band_is_p(band) {
+        let bottom = LOW_LICON_Y - LICON / 2 - LI_LICON_ENC2;
+        match kind {
+            Strap::Full => (bottom, MID_LICON_Y + LICON / 2 + LI_LICON_ENC2),
+            Strap::Single => (bottom, LOW_LICON_Y + LICON / 2 + LI_LICON_ENC2),
+            Strap::Narrow => (bottom, PDIFF_TOP - 10),
+        }
+    } else {
+        (NDIFF_BOTTOM + 20, LEVELS[1] + 115)
+    };
+    if band_half(band) == 0 { lower } else { (mirror(lower.1), mirror(lower.0)) }
+}
+
+/// Levels that a contact's li1 covers.
+pub fn strap_levels(band: usize, kind: Strap) -> Vec<usize> {
+    let (bottom, top) = strap_span(band, kind);
+    (0..LEVELS.len()).filter(|&l| LEVELS[l] >= bottom && LEVELS[l] <= top).collect()
+}
+
+/// Levels beside a contact whose points its li1 overlaps, so that only the contact's own net
+/// may hold them.
+pub fn strap_crowded_levels(band: usize, kind: Strap) -> Vec<usize> {
+    let (bottom, top) = strap_span(band, kind);
+    let covered = strap_levels(band, kind);
+    (0..LEVELS.len())
+        .filter(|l| !covered.contains(l))
+        .filter(|&l| LEVELS[l] - LI_W / 2 - LI_SPACE < top && LEVELS[l] + LI_W / 2 + LI_SPACE > bottom)
+        .collect()
+}
+
+/// The level under the middle rail that a supply contact's li1 covers on its way to the rail,
+/// and the one beyond it that the rail's mcon crowds.
+pub fn rail_levels(band: usize) -> (usize, usize) {
+    if band == 1 { (6, 7) } else { (7, 6) }
+}
 
 /// Vertical platform tracks of sky130hd, where the router reaches a pin.
 pub fn platform_x(k: i64) -> i64 {
@@ -102,22 +198,85 @@ pub fn diff_span(band: usize, w: i64) -> (i64, i64) {
     if band_half(band) == 0 { lower } else { (mirror(lower.1), mirror(lower.0)) }
 }
 
-/// Levels that a contact strap in this band covers, and the level beside it that it crowds.
-pub fn strap_levels(band: usize) -> (&'static [usize], Option<usize>) {
-    match band {
-        0 => (&[0, 1], None),
-        1 => (&[3, 4, 5], Some(6)),
-        2 => (&[8, 9, 10], Some(7)),
-        _ => (&[12, 13], None),
-    }
-}
-
-/// Levels of a supply strap that reaches the middle rail, and the level it crowds.
-pub fn vpwr_strap_levels(band: usize) -> (&'static [usize], usize) {
-    if band == 1 { (&[3, 4, 5, 6], 7) } else { (&[7, 8, 9, 10], 6) }
-}
-
 pub fn units(nm: i64) -> i64 {
     debug_assert!(nm % 5 == 0, "{nm} nm is off the 5 nm grid");
     nm / 5
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn mirrored(levels: &[usize]) -> Vec<usize> {
+        let mut out: Vec<usize> = levels.iter().map(|&l| mirror_level(l)).collect();
+        out.sort();
+        out
+    }
+
+    #[test]
+    fn levels_mirror_about_the_middle_rail() {
+        for l in 0..LEVELS.len() {
+            assert_eq!(LEVELS[mirror_level(l)], mirror(LEVELS[l]));
+        }
+        assert_eq!(mirrored(&CHANNEL_LEVEL), CHANNEL_LEVEL.to_vec());
+        assert_eq!(mirrored(&ACCESS_LEVELS), ACCESS_LEVELS.to_vec());
+        assert_eq!(mirrored(&MET1_LEVELS), MET1_LEVELS.to_vec());
+    }
+
+    #[test]
+    fn pad_blocks_the_mirrored_tracks_above() {
+        let lower = pad_blocked_tracks(0);
+        assert_eq!(lower, vec![2, 3]);
+        let upper: Vec<i64> = lower.iter().rev().map(|k| 15 - k).collect();
+        assert_eq!(pad_blocked_tracks(1), upper);
+        assert_eq!(pad_blocked_levels(0), vec![CHANNEL_LEVEL[0]]);
+        assert_eq!(pad_blocked_levels(1), vec![CHANNEL_LEVEL[1]]);
+    }
+
+    #[test]
+    fn contacts_mirror_and_crowd_only_what_they_overlap() {
+        for kind in STRAPS {
+            for (low, high) in [(0, 3), (1, 2)] {
+                assert_eq!(mirrored(&strap_levels(low, kind)), strap_levels(high, kind));
+                assert_eq!(mirrored(&strap_crowded_levels(low, kind)), strap_crowded_levels(high, kind));
+            }
+            for band in 0..4 {
+                let (bottom, top) = strap_span(band, kind);
+                for l in strap_crowded_levels(band, kind) {
+                    // a crowded point of the contact's own net merges with its li1
+                    assert!(LEVELS[l] - LI_W / 2 <= top && LEVELS[l] + LI_W / 2 >= bottom, "band {band} {kind:?} level {l}");
+                }
+            }
+        }
+        assert_eq!(strap_levels(1, Strap::Full), vec![3, 4]);
+        assert_eq!(strap_crowded_levels(1, Strap::Full), vec![5]);
+        assert_eq!(strap_levels(1, Strap::Single), vec![3]);
+        assert_eq!(strap_crowded_levels(1, Strap::Single), vec![4]);
+        assert_eq!(strap_crowded_levels(1, Strap::Narrow), vec![6]);
+        assert_eq!(strap_levels(0, Strap::Full), vec![0, 1]);
+    }
+
+    #[test]
+    fn fixed_licon_rows_sit_in_a_full_band() {
+        for kind in [Strap::Full, Strap::Single] {
+            for y in strap_rows(kind).unwrap() {
+                assert!(y - LICON / 2 - DIFF_LICON_ENC2 >= PDIFF_TOP - PDIFF_MAX);
+                assert!(y + LICON / 2 + DIFF_LICON_ENC2 <= PDIFF_TOP);
+                let (bottom, top) = strap_span(1, kind);
+                assert!(y - LICON / 2 - LI_LICON_ENC2 >= bottom && y + LICON / 2 + LI_LICON_ENC2 <= top);
+            }
+        }
+        let rows = strap_rows(Strap::Full).unwrap();
+        assert!(rows[1] - rows[0] >= LICON + LICON_SPACE);
+    }
+
+    #[test]
+    fn neighbouring_levels_keep_li_and_met1_spacing() {
+        for l in 1..LEVELS.len() {
+            assert!(LEVELS[l] - LEVELS[l - 1] >= LI_W + LI_SPACE);
+            assert!(LEVELS[l] - LEVELS[l - 1] >= M1_W + M1_SPACE);
+        }
+        // two li1 points on neighbouring lines of one net meet li.6
+        assert!(LI_W * (GATE_TO_GATE / 2 + LI_W) >= LI_AREA_NM2);
+    }
 }
