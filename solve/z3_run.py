@@ -12,10 +12,13 @@ import z3
 
 SEED = 1
 
-# A model with a bit-vector W is bit-blasted whole and handed to z3's SAT solver. On c2_1
-# this proved W = 4 unsat in 5 s, where the default solver took 7 s, and over 400 s after a
-# push. The SAT solver takes no Int, so a model with an Int W goes to the default solver.
+# A model with a bit-vector W is bit-blasted whole and handed to z3's SAT solver. On c2r_1
+# this proved W = 5 unsat in 25 s, where the default solver ran past 400 s. The SAT solver
+# takes no Int, so a model with an Int W goes to the default solver.
 TACTICS = ("simplify", "propagate-values", "solve-eqs", "card2bv", "bit-blast", "sat")
+
+# Leave timeout, max_memory and every threads option unset, because each makes the answer
+# depend on the machine and not only on the model, the seed and the counts.
 PARAMS = {"random_seed": SEED}
 
 DECLARATION = re.compile(r"\(declare-const\s+([^\s()|]+)\s+(Bool|Int|\(_\s+BitVec\s+(\d+)\s*\))\s*\)")

@@ -7,7 +7,7 @@ use std::process::Command;
 const USAGE: &str = "usage:
   yamuk build CELL.toml [--out DIR] [--rlimit N]   spec to CDL, model, z3, GDS, .mag and LEF
   yamuk draw CELL.toml [--out DIR]                 draw again from the last z3 result
-  yamuk model CELL.toml --out FILE [--placement] [--no-symmetry]
+  yamuk model CELL.toml --out FILE [--placement] [--no-symmetry] [--no-ranks]
                                                    the SMT-LIB2 model alone, or its placement part
   yamuk site --out FILE                            the yamuk_double site LEF
   yamuk rails GDS LEF CELL                         the rail test of a built cell";

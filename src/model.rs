@@ -1,5 +1,5 @@
 //! SMT-LIB2 model of placement and in-cell routing on a grid. The width W in sites is a free
-//! integer, which the runner fixes for each width it tries. Lengths are in 5 nm units.
+//! 12-bit vector, which the runner fixes for each width it tries. Lengths are in 5 nm units.
 //!
 //! Devices sit in four bands (lower nfet, lower pfet, upper pfet, upper nfet) and in columns
 //! shared by all bands. Node slot s lies left of column s. The routing grid has a vertical line
@@ -19,8 +19,8 @@ pub struct Options {
     pub placement_only: bool,
     /// One layout of each mirror pair and each exchange of the halves, equal devices in order.
     pub symmetry: bool,
-    /// The falling ranks that hold every net in one piece. Without them the runner adds the
-    /// same condition as cuts while it solves, and checks the answer against the ranks after.
+    /// The falling ranks that hold every net in one piece. A model without them is a relaxation
+    /// for study only: its answers may leave a net in pieces.
     pub ranks: bool,
 }
 
