@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Solve a yamuk SMT-LIB2 model for the least width in sites with z3."""
+"""Search a cell's least width in sites with z3, from yamuk's models at each width."""
 
 import argparse
 import json
@@ -12,36 +12,83 @@ import z3
 
 SEED = 1
 
-# A model with a bit-vector W is bit-blasted whole and handed to z3's SAT solver. On c2r_1
-# this proved W = 5 unsat in 25 s, where the default solver ran past 400 s. The SAT solver
-# takes no Int, so a model with an Int W goes to the default solver.
-TACTICS = ("simplify", "propagate-values", "solve-eqs", "card2bv", "bit-blast", "sat")
+# z3's finite-domain solver bit-blasts the Boolean and cardinality model into its SAT core and
+# stays incremental, so the connectivity cuts of each round are added to the same search. The
+# default solver and a bit-blasting tactic both ran past 300 s on c2_1 at 5 sites when the
+# model held its nets together with falling ranks instead.
+LOGIC = "QF_FD"
 
 # Leave timeout, max_memory and every threads option unset, because each makes the answer
 # depend on the machine and not only on the model, the seed and the counts.
 PARAMS = {"random_seed": SEED}
 
-DECLARATION = re.compile(r"\(declare-const\s+([^\s()|]+)\s+(Bool|Int|\(_\s+BitVec\s+(\d+)\s*\))\s*\)")
+# A piece of a net that an answer leaves apart gives a cut for its own region and for that
+# region grown by each ring of neighbouring points up to this many. On c2_1 at 5 sites, seed 1,
+# no ring took 4 rounds (3.3 s) and one ring 26 rounds (43.6 s), so the cuts stay narrow.
+RINGS = 0
+
+DECLARATION = re.compile(r"\(declare-const\s+([^\s()|]+)\s+(Bool|Int)\s*\)")
 
 
 class SolveError(Exception):
     pass
 
 
-def settings(kind, rlimit):
-    chosen = {"solver": kind, "parallel.enable": False, **PARAMS, "rlimit": rlimit}
-    if kind == "bit-blast":
-        chosen["tactics"] = list(TACTICS)
-    return chosen
+def settings(rlimit, rounds):
+    return {"logic": LOGIC, "parallel.enable": False, **PARAMS, "rlimit": rlimit, "rounds": rounds}
 
 
-def solver(kind, ctx, rlimit):
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise SolveError(f"{path}: no such {what}")
+    with open(path) as f:
+        text = f.read()
+    if not text.strip():
+        raise SolveError(f"{path}: the {what} is empty")
+    return text
+
+
+def declarations(text):
+    return dict(DECLARATION.findall(text))
+
+
+def load(path, ctx):
+    text = read_text(path, "model")
+    sorts = declarations(text)
+    if sorts.get("W") != "Int":
+        raise SolveError(f"{path}: the model declares no integer W")
     z3.set_param("parallel.enable", False)
-    s = z3.Then(*TACTICS, ctx=ctx).solver() if kind == "bit-blast" else z3.Solver(ctx=ctx)
+    s = z3.SolverFor(LOGIC, ctx=ctx)
     for name, value in PARAMS.items():
         s.set(name, value)
-    s.set("rlimit", rlimit)
-    return s
+    try:
+        assertions = z3.parse_smt2_file(path, ctx=ctx)
+    except z3.Z3Exception as e:
+        raise SolveError(f"{path}: {str(e)[:400]}") from e
+    if len(assertions) == 0:
+        raise SolveError(f"{path}: the model asserts nothing")
+    s.add(assertions)
+    return s, sorts, len(assertions)
+
+
+def load_graph(path):
+    try:
+        graph = json.loads(read_text(path, "routing graph"))
+        nets = graph["nets"]
+        for net in nets:
+            for key in ("net", "points", "joins", "vias", "terminals"):
+                if key not in net:
+                    raise KeyError(key)
+            points = set(net["points"])
+            ends = [p for pair in net["joins"] for p in pair]
+            ends += [p for _, a, b in net["vias"] for p in (a, b)]
+            ends += [p for _, p in net["terminals"]]
+            unknown = sorted(set(ends) - points)
+            if unknown:
+                raise KeyError(f"{net['net']} names points it does not list: {', '.join(unknown[:3])}")
+    except (ValueError, KeyError, TypeError) as e:
+        raise SolveError(f"{path}: not a routing graph ({e})") from e
+    return nets
 
 
 def rlimit_count(s):
@@ -52,132 +99,211 @@ def rlimit_count(s):
     raise SolveError("z3 statistics have no rlimit count")
 
 
-def declarations(model_path):
-    if not os.path.isfile(model_path):
-        raise SolveError(f"{model_path}: no such model")
-    with open(model_path) as f:
-        text = f.read()
-    return {name: int(bits) if bits else sort for name, sort, bits in DECLARATION.findall(text)}
-
-
-def solver_kind(sorts):
-    return "default" if sorts.get("W") == "Int" else "bit-blast"
-
-
-def constant(name, sort, ctx=None):
-    if sort == "Bool":
-        return z3.Bool(name, ctx)
-    if sort == "Int":
-        return z3.Int(name, ctx)
-    return z3.BitVec(name, sort, ctx)
-
-
-def width_var(model_path, ctx=None):
-    sorts = declarations(model_path)
-    if "W" not in sorts:
-        raise SolveError(f"{model_path}: the model declares no W")
-    return constant("W", sorts["W"], ctx)
-
-
-def load(model_path, rlimit, ctx=None):
-    sorts = declarations(model_path)
-    s = solver(solver_kind(sorts), ctx, rlimit)
-    try:
-        s.from_file(model_path)
-    except z3.Z3Exception as e:
-        raise SolveError(f"{model_path}: {str(e)[:400]}") from e
-    if len(s.assertions()) == 0:
-        raise SolveError(f"{model_path}: the model asserts nothing")
-    if "W" not in sorts:
-        raise SolveError(f"{model_path}: the model declares no W")
-    return s
-
-
-def model_values(model, sorts, ctx):
-    values = {}
+def true_names(model, sorts, ctx):
+    names = set()
     for name, sort in sorts.items():
-        value = model.eval(constant(name, sort, ctx), model_completion=True)
-        if z3.is_true(value):
-            values[name] = True
-        elif z3.is_false(value):
-            continue
-        elif z3.is_int_value(value) or z3.is_bv_value(value):
-            values[name] = value.as_long()
-        else:
-            raise SolveError(f"unexpected value for {name}: {value}")
-    return values
+        if sort == "Bool" and z3.is_true(model.eval(z3.Bool(name, ctx), model_completion=True)):
+            names.add(name)
+    return names
 
 
-def check_width(model_path, width, rlimit):
+def pieces(net, true):
+    """The pieces of a net in an answer, each a set of point names."""
+    used = [p for p in net["points"] if p in true]
+    parent = {p: p for p in used}
+
+    def find(p):
+        while parent[p] != p:
+            parent[p] = parent[parent[p]]
+            p = parent[p]
+        return p
+
+    def join(a, b):
+        if a in parent and b in parent:
+            parent[find(a)] = find(b)
+
+    for a, b in net["joins"]:
+        join(a, b)
+    for via, a, b in net["vias"]:
+        if via in true:
+            join(a, b)
+    groups = {}
+    for p in used:
+        groups.setdefault(find(p), set()).add(p)
+    return list(groups.values())
+
+
+def neighbours(net):
+    """Each point's ways out: a joined point, which the net joins by holding it, and the other
+    layer where an mcon may sit, which the net reaches only through the mcon."""
+    out = {p: set() for p in net["points"]}
+    for a, b in net["joins"]:
+        out[a].add((b, b))
+        out[b].add((a, a))
+    for via, a, b in net["vias"]:
+        out[a].add((b, via))
+        out[b].add((a, via))
+    return out
+
+
+class Cuts:
+    """Connectivity cuts added to a solver, kept as SMT-LIB2 text so that a proof can be read
+    again with the model."""
+
+    def __init__(self, s, ctx):
+        self.s, self.ctx, self.count, self.text = s, ctx, 0, []
+
+    def add(self, net, piece, next_to, true):
+        region = set(piece)
+        for ring in range(RINGS + 1):
+            exits = {(q, literal) for p in region for q, literal in next_to[p] if q not in region}
+            boundary = sorted({literal for _, literal in exits})
+            inner = [t for t, p in net["terminals"] if p in region]
+            if any(t in true for t in inner):
+                outer = [t for t, p in net["terminals"] if p not in region]
+                self.leave(inner, outer, boundary)
+            elif ring == 0:
+                self.hold(sorted(region)[0], inner, boundary)
+            region |= {q for q, _ in exits}
+
+    def leave(self, inner, outer, boundary):
+        """Terminals on both sides of a region: the net uses a point next to it."""
+        s, ctx = self.s, self.ctx
+        self.count += 1
+        tag = f"cut_{self.count}"
+        a, b = z3.Bool(f"{tag}_in", ctx), z3.Bool(f"{tag}_out", ctx)
+        lines = [f"(declare-const {tag}_in Bool)", f"(declare-const {tag}_out Bool)"]
+        for t in inner:
+            s.add(z3.Implies(z3.Bool(t, ctx), a))
+            lines.append(f"(assert (=> {t} {tag}_in))")
+        for t in outer:
+            s.add(z3.Implies(z3.Bool(t, ctx), b))
+            lines.append(f"(assert (=> {t} {tag}_out))")
+        s.add(z3.Or([z3.Not(a), z3.Not(b)] + [z3.Bool(q, ctx) for q in boundary]))
+        lines.append(f"(assert (or (not {tag}_in) (not {tag}_out) {' '.join(boundary)}))")
+        self.text.extend(lines)
+
+    def hold(self, first, inner, boundary):
+        """A piece with no terminal: its points need a terminal inside or a way out."""
+        self.count += 1
+        self.s.add(z3.Or([z3.Not(z3.Bool(first, self.ctx))] + [z3.Bool(q, self.ctx) for q in inner + boundary]))
+        self.text.append(f"(assert (or (not {first}) {' '.join(inner + boundary)}))")
+
+
+def check_width(model_path, graph_path, width, rlimit, rounds):
+    if rlimit <= 0 or rounds <= 0:
+        raise SolveError(f"rlimit {rlimit} and rounds {rounds} must both be counts above zero")
     # A fresh context for every width, so one width's answer never depends on the others and
-    # the rlimit count of its statistics is this width's own, not the sum since the start.
+    # its counts are its own.
     ctx = z3.Context()
-    s = load(model_path, rlimit, ctx)
-    size = {"variables": len(declarations(model_path)), "assertions": len(s.assertions())}
-    w = width_var(model_path, ctx)
-    if z3.is_bv(w) and not 0 <= width < 2 ** w.size():
-        raise SolveError(f"{model_path}: width {width} does not fit W of {w.size()} bits")
-    s.add(w == width)
-
+    s, sorts, asserted = load(model_path, ctx)
+    nets = load_graph(graph_path) if graph_path else []
+    size = {"variables": len(sorts), "assertions": asserted}
+    cuts = Cuts(s, ctx)
     started = time.monotonic()
-    answer = s.check()
-    elapsed = time.monotonic() - started
-    result = {"width": width, "answer": str(answer), "seconds": round(elapsed, 3), "rlimit": rlimit_count(s)}
+    for round_ in range(1, rounds + 1):
+        left = rlimit - (rlimit_count(s) if round_ > 1 else 0)
+        if left <= 0:
+            answer = z3.unknown
+            break
+        s.set("rlimit", left)
+        answer = s.check()
+        if answer != z3.sat:
+            break
+        true = true_names(s.model(), sorts, ctx)
+        apart = 0
+        for net in nets:
+            found = pieces(net, true)
+            if len(found) > 1:
+                apart += 1
+                next_to = neighbours(net)
+                for piece in found:
+                    cuts.add(net, piece, next_to, true)
+        if apart == 0:
+            break
+    else:
+        raise SolveError(f"{model_path}: nets still apart after {rounds} rounds")
+    result = {
+        "width": width,
+        "answer": str(answer),
+        "seconds": round(time.monotonic() - started, 3),
+        "rlimit": rlimit_count(s),
+        "rounds": round_,
+        "cuts": cuts.count,
+    }
     if answer == z3.unknown:
-        result["reason"] = s.reason_unknown()
-    return result, s, size
+        result["reason"] = s.reason_unknown() or "rlimit"
+    return result, s, sorts, size, cuts
 
 
-def search(model_path, low, high, rlimit, label):
+def search(model_pattern, graph_pattern, low, high, rlimit, rounds, label, cuts_pattern=None):
     tries = []
     for width in range(low, high + 1):
-        result, s, size = check_width(model_path, width, rlimit)
+        model_path = model_pattern.format(width=width)
+        graph_path = graph_pattern.format(width=width) if graph_pattern else None
+        result, s, sorts, size, cuts = check_width(model_path, graph_path, width, rlimit, rounds)
         tries.append(result)
-        print(f"z3_run: {label} W = {width}: {result['answer']} in {result['seconds']} s, rlimit {result['rlimit']}", flush=True)
+        print(
+            f"z3_run: {label} W = {width}: {result['answer']} in {result['seconds']} s, "
+            f"rlimit {result['rlimit']}, {result['rounds']} rounds, {result['cuts']} cuts",
+            flush=True,
+        )
+        if cuts_pattern and cuts.text:
+            write_atomic(cuts_pattern.format(width=width), "; connectivity cuts, written by z3_run.py\n" + "\n".join(cuts.text) + "\n")
         if result["answer"] == "unknown":
-            raise SolveError(f"{label} width {width}: z3 answered unknown ({result.get('reason', '')})")
+            raise SolveError(f"{label} width {width}: z3 answered unknown ({result['reason']})")
         if result["answer"] == "sat":
-            return width, tries, s, size
+            return width, tries, s, sorts, size
     raise SolveError(f"{label}: no width from {low} to {high} sites is satisfiable")
 
 
-def solve(model_path, low, high, rlimit, bound=None):
-    sorts = declarations(model_path)
-    result = {"seed": SEED, "rlimit_limit": rlimit, "settings": settings(solver_kind(sorts), rlimit), "bound": None, "bound_tries": []}
+def solve(model_pattern, graph_pattern, low, high, rlimit, rounds, bound=None, cuts_pattern=None):
+    result = {"seed": SEED, "settings": settings(rlimit, rounds), "bound": None, "bound_tries": []}
 
     # placement bound
     if bound is not None:
-        low, result["bound_tries"], _, result["bound_size"] = search(bound, low, high, rlimit, "placement")
+        low, result["bound_tries"], _, _, result["bound_size"] = search(bound, None, low, high, rlimit, 1, "placement")
         result["bound"] = low
-        result["bound_settings"] = settings(solver_kind(declarations(bound)), rlimit)
 
     # full model
-    width, result["tries"], s, result["size"] = search(model_path, low, high, rlimit, "full model")
-    values = model_values(s.model(), sorts, s.ctx)
-    if values.get("W") != width:
-        raise SolveError(f"width {width}: the model gives W = {values.get('W')}")
+    width, result["tries"], s, sorts, result["size"] = search(
+        model_pattern, graph_pattern, low, high, rlimit, rounds, "full model", cuts_pattern
+    )
+    model = s.model()
+    values = {name: True for name in true_names(model, sorts, s.ctx)}
+    w = model.eval(z3.Int("W", s.ctx), model_completion=True)
+    if not z3.is_int_value(w) or w.as_long() != width:
+        raise SolveError(f"width {width}: the model gives W = {w}")
+    values["W"] = width
     result.update(width=width, values=values)
     return result
 
 
+def write_atomic(path, text):
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("model")
-    parser.add_argument("--bound", help="placement part of the model, searched first for a lower bound")
+    parser.add_argument("--model", required=True, help="model at each width, with {width} in the path")
+    parser.add_argument("--graph", help="routing graph at each width, with {width} in the path")
+    parser.add_argument("--bound", help="placement part of the model at each width, searched first")
+    parser.add_argument("--cuts", help="where the connectivity cuts of each width are written")
     parser.add_argument("--low", type=int, required=True)
     parser.add_argument("--high", type=int, required=True)
     parser.add_argument("--rlimit", type=int, required=True)
+    parser.add_argument("--rounds", type=int, required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        result = solve(args.model, args.low, args.high, args.rlimit, args.bound)
+        result = solve(args.model, args.graph, args.low, args.high, args.rlimit, args.rounds, args.bound, args.cuts)
     except SolveError as e:
         print(f"z3_run: {e}", file=sys.stderr)
         return 1
-    tmp = args.out + ".tmp"
-    with open(tmp, "w") as f:
-        json.dump(result, f, indent=1, sort_keys=True)
-    os.replace(tmp, args.out)
+    write_atomic(args.out, json.dumps(result, indent=1, sort_keys=True))
     return 0
 
 

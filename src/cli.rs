@@ -7,13 +7,19 @@ use std::process::Command;
 const USAGE: &str = "usage:
   yamuk build CELL.toml [--out DIR] [--rlimit N]   spec to CDL, model, z3, GDS, .mag and LEF
   yamuk draw CELL.toml [--out DIR]                 draw again from the last z3 result
-  yamuk model CELL.toml --out FILE [--placement] [--no-symmetry] [--no-ranks]
-                                                   the SMT-LIB2 model alone, or its placement part
+  yamuk model CELL.toml --width W --out FILE [--placement] [--drop GROUP,...]
+                                                   the SMT-LIB2 model at W sites, or its placement part
+  yamuk models CELL.toml --out DIR [--drop GROUP,...]
+                                                   instance, models, placement parts and routing graphs
+                                                   at every width searched; prints the width range
   yamuk site --out FILE                            the yamuk_double site LEF
   yamuk rails GDS LEF CELL                         the rail test of a built cell";
 
 /// z3's resource limit for one width, a count, so that every machine gives the same answer.
 pub const DEFAULT_RLIMIT: u64 = 4_000_000_000;
+
+/// Rounds of connectivity cuts that the runner may add at one width before it gives up.
+pub const ROUNDS: u32 = 400;
 
 pub fn run(args: Vec<String>) -> i32 {
     match dispatch(&args) {
@@ -48,14 +54,23 @@ fn dispatch(args: &[String]) -> Result<(), String> {
         "model" => {
             let spec_path = rest.first().filter(|a| !a.starts_with("--")).ok_or(USAGE)?;
             let out = option(rest, "--out")?.ok_or(USAGE)?;
-            let options = model::Options {
-                placement_only: rest.iter().any(|a| a == "--placement"),
-                symmetry: !rest.iter().any(|a| a == "--no-symmetry"),
-                ranks: !rest.iter().any(|a| a == "--no-ranks"),
-            };
+            let options = model_options(rest)?;
+            let width = option(rest, "--width")?.ok_or(USAGE)?;
+            let width = width.parse::<i64>().ok().filter(|w| *w >= 1).ok_or(format!("--width {width} is not a count of sites"))?;
             let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
             let inst = instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))?;
-            write_text(Path::new(&out), &model::write(&inst, &options))
+            write_text(Path::new(&out), &model::write(&inst, width, &options))
+        }
+        "models" => {
+            let spec_path = rest.first().filter(|a| !a.starts_with("--")).ok_or(USAGE)?;
+            let out = PathBuf::from(option(rest, "--out")?.ok_or(USAGE)?);
+            let options = model_options(rest)?;
+            let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
+            let inst = instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))?;
+            write_text(&out.join("instance.json"), &serde_json::to_string_pretty(&inst).map_err(|e| e.to_string())?)?;
+            write_models(&inst, &out, &options)?;
+            println!("{} {}", inst.min_sites, inst.max_sites);
+            Ok(())
         }
         "site" => {
             let out = option(rest, "--out")?.ok_or(USAGE)?;
@@ -72,6 +87,29 @@ fn dispatch(args: &[String]) -> Result<(), String> {
         }
         _ => Err(USAGE.into()),
     }
+}
+
+fn model_options(rest: &[String]) -> Result<model::Options, String> {
+    let dropped: Vec<String> = match option(rest, "--drop")? {
+        Some(list) => list.split(',').map(String::from).collect(),
+        None => Vec::new(),
+    };
+    if let Some(unknown) = dropped.iter().find(|g| !model::GROUPS.contains(&g.as_str())) {
+        return Err(format!("--drop {unknown}: no such constraint group"));
+    }
+    Ok(model::Options { placement_only: rest.iter().any(|a| a == "--placement"), dropped })
+}
+
+/// The model, its placement part and the routing graph at every width the instance allows.
+fn write_models(inst: &instance::Instance, dir: &Path, options: &model::Options) -> Result<(), String> {
+    let bound = model::Options { placement_only: true, dropped: options.dropped.clone() };
+    for width in inst.min_sites..=inst.max_sites {
+        write_text(&dir.join(format!("model_{width}.smt2")), &model::write(inst, width, options))?;
+        write_text(&dir.join(format!("placement_{width}.smt2")), &model::write(inst, width, &bound))?;
+        let graph = serde_json::to_string(&model::graph(inst, width)).map_err(|e| e.to_string())?;
+        write_text(&dir.join(format!("graph_{width}.json")), &graph)?;
+    }
+    Ok(())
 }
 
 fn write_text(path: &Path, text: &str) -> Result<(), String> {
@@ -97,20 +135,23 @@ fn build(spec_path: &Path, out: &Path, rlimit: u64, solve: bool) -> Result<(), S
     let solve_dir = out.join("solve").join(&name);
     let inst = instance::from_netlist(&netlist).map_err(|e| format!("{}: {e}", spec_path.display()))?;
     let instance_path = solve_dir.join("instance.json");
-    let model_path = solve_dir.join("model.smt2");
-    let bound_path = solve_dir.join("placement.smt2");
     let result_path = solve_dir.join("z3.json");
     write_text(&instance_path, &serde_json::to_string_pretty(&inst).map_err(|e| e.to_string())?)?;
-    write_text(&model_path, &model::write(&inst, &model::Options::default()))?;
-    write_text(&bound_path, &model::write(&inst, &model::Options { placement_only: true, symmetry: true, ranks: false }))?;
+    write_models(&inst, &solve_dir, &model::Options::default())?;
 
     if solve {
         let python = std::env::var("YAMUK_PYTHON").unwrap_or(".venv/bin/python".into());
         let status = Command::new(&python)
             .arg("solve/z3_run.py")
-            .arg(&model_path)
+            .arg("--model")
+            .arg(solve_dir.join("model_{width}.smt2"))
+            .arg("--graph")
+            .arg(solve_dir.join("graph_{width}.json"))
             .arg("--bound")
-            .arg(&bound_path)
+            .arg(solve_dir.join("placement_{width}.smt2"))
+            .arg("--cuts")
+            .arg(solve_dir.join("cuts_{width}.smt2"))
+            .args(["--rounds", &ROUNDS.to_string()])
             .args(["--low", &inst.min_sites.to_string(), "--high", &inst.max_sites.to_string()])
             .args(["--rlimit", &rlimit.to_string()])
             .arg("--out")

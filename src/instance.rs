@@ -68,7 +68,7 @@ pub struct Instance {
     pub cell: String,
     pub nets: Vec<Net>,
     pub devices: Vec<Device>,
-    /// Device columns; every band holds at most one device a column.
+    /// Device columns at the widest width searched; every band holds at most one device a column.
     pub columns: usize,
     pub levels: Vec<i64>,
     pub min_sites: i64,
@@ -161,17 +161,13 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
         }
     }
 
-    let n_count = devices.iter().filter(|d| !d.p).count() as i64;
-    let p_count = devices.iter().filter(|d| d.p).count() as i64;
+    let n_count = devices.iter().filter(|d| !d.p).count();
+    let p_count = devices.iter().filter(|d| d.p).count();
     let fullest = ((n_count + 1) / 2).max((p_count + 1) / 2);
-    // room for one diffusion break and one routing channel
-    let columns = fullest as usize + 2;
-
-    // a strip of the fullest band, contacted at both ends and shared inside
-    let least = 2 * t::FIRST_CONTACT + 2 * t::CONTACT_TO_GATE + (fullest - 1) * t::GATE_TO_GATE;
-    let min_sites = (least + t::SITE_W - 1) / t::SITE_W;
-    let widest = 2 * t::FIRST_CONTACT + columns as i64 * (t::BREAK + 2 * t::CONTACT_TO_GATE);
-    let max_sites = (widest + t::SITE_W - 1) / t::SITE_W;
+    // from strips that fill their bands to room for a break in every band
+    let min_sites = t::sites_for(fullest);
+    let max_sites = t::sites_for(2 * fullest + 2);
+    let columns = t::columns_for(max_sites);
 
     Ok(Instance {
         cell: netlist.cell.clone(),

@@ -1,9 +1,9 @@
-//! SMT-LIB2 model of placement and in-cell routing on a grid. The width W in sites is a free
-//! 12-bit vector, which the runner fixes for each width it tries. Lengths are in 5 nm units.
+//! SMT-LIB2 model of placement and in-cell routing on a grid, at one width W in sites.
 //!
-//! Devices sit in four bands (lower nfet, lower pfet, upper pfet, upper nfet) and in columns
-//! shared by all bands. Node slot s lies left of column s. The routing grid has a vertical line
-//! at every slot and every gate column, and a horizontal line at every level of the template.
+//! Devices sit in four bands (lower nfet, lower pfet, upper pfet, upper nfet) and in gate
+//! columns on a fixed pitch shared by all bands, so every x in the model is a constant of W.
+//! Node slot s lies left of column s. The routing grid has a vertical line at every slot and
+//! every gate column, and a horizontal line at every level of the template.
 //! A net holds li1 and met1 points on that grid; two points of one net next to each other are
 //! always drawn joined, and every point of a net falls in rank towards one root, which keeps the
 //! net in one piece.
@@ -12,21 +12,31 @@ use crate::instance::{Instance, NetKind};
 use crate::template as t;
 use std::fmt::Write;
 
+/// Constraint groups of the model, in the order they are written.
+pub const GROUPS: [&str; 17] = [
+    "width", "placement", "diffusion", "contacts", "breaks", "poly", "pads", "symmetry", "terminals",
+    "occupancy", "spacing", "crowding", "cuts", "stubs", "ends", "partitions", "pins",
+];
+
 /// Which constraint groups go into the model.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Options {
     /// Only placement, poly and pads: a relaxation whose unsat answer bounds W from below.
     pub placement_only: bool,
-    /// One layout of each mirror pair and each exchange of the halves, equal devices in order.
-    pub symmetry: bool,
-    /// The falling ranks that hold every net in one piece. A model without them is a relaxation
-    /// for study only: its answers may leave a net in pieces.
-    pub ranks: bool,
+    /// Groups left out, for study only: a model without a group is a relaxation, and its
+    /// answers may break the rules of that group.
+    pub dropped: Vec<String>,
+}
+
+impl Options {
+    fn keeps(&self, group: &str) -> bool {
+        !self.dropped.iter().any(|g| g == group)
+    }
 }
 
 impl Default for Options {
     fn default() -> Self {
-        Options { placement_only: false, symmetry: true, ranks: true }
+        Options { placement_only: false, dropped: Vec::new() }
     }
 }
 
@@ -39,10 +49,6 @@ struct Smt {
 impl Smt {
     fn boolean(&mut self, name: &str) {
         writeln!(self.decls, "(declare-const {name} Bool)").unwrap();
-    }
-
-    fn int(&mut self, name: &str) {
-        writeln!(self.decls, "(declare-const {name} (_ BitVec {BITS}))").unwrap();
     }
 
     fn assert(&mut self, expr: &str) {
@@ -59,30 +65,6 @@ impl Smt {
     fn comment(&mut self, text: &str) {
         writeln!(self.text, "; {text}").unwrap();
     }
-}
-
-/// Every number in the model is a 12-bit vector: positions in 5 nm units stay under 4096, and
-/// bit-vector arithmetic lets z3 solve the model as one SAT problem.
-pub const BITS: u32 = 12;
-
-fn num(k: i64) -> String {
-    debug_assert!(k >= 0 && k < 1 << BITS, "{k} does not fit the model's bit-vectors");
-    format!("(_ bv{k} {BITS})")
-}
-
-/// a - b >= c for positions a and b and a distance c.
-fn apart(a: &str, b: &str, c: i64) -> String {
-    format!("(bvuge {a} (bvadd {b} {}))", num(c))
-}
-
-/// a + c fits the cell of W sites.
-fn inside(a: &str, c: i64, site: i64) -> String {
-    format!("(bvule (bvadd {a} {}) (bvmul {} W))", num(c), num(site))
-}
-
-fn count(terms: &[String]) -> String {
-    let terms: Vec<String> = terms.iter().map(|t| format!("(ite {t} {} {})", num(1), num(0))).collect();
-    if terms.len() == 1 { terms[0].clone() } else { format!("(bvadd {})", terms.join(" ")) }
 }
 
 fn or(terms: &[String]) -> String {
@@ -206,8 +188,8 @@ pub fn mcon(v: usize, level: usize, net: usize) -> String {
 pub fn terminal(v: usize, level: usize, net: usize) -> String {
     format!("tm_{v}_{level}_{net}")
 }
-pub fn access(net: usize, track: usize, level: usize) -> String {
-    format!("ap_{net}_{track}_{level}")
+pub fn access(net: usize, v: usize, level: usize) -> String {
+    format!("ap_{net}_{v}_{level}")
 }
 fn taken(layer: usize, v: usize, level: usize) -> String {
     format!("tk{layer}_{v}_{level}")
@@ -215,29 +197,8 @@ fn taken(layer: usize, v: usize, level: usize) -> String {
 fn mcon_any(v: usize, level: usize) -> String {
     format!("mca_{v}_{level}")
 }
-fn root(v: usize, level: usize, net: usize) -> String {
-    format!("rt_{v}_{level}_{net}")
-}
-fn on_track(v: usize, track: usize) -> String {
-    format!("ot_{v}_{track}")
-}
-fn far(v: usize, track: usize) -> String {
-    format!("fr_{v}_{track}")
-}
-fn clear(v: usize, track: usize) -> String {
-    format!("cl_{v}_{track}")
-}
-fn spans(v: usize, w: usize, track: usize) -> String {
-    format!("sp_{v}_{w}_{track}")
-}
-
 pub fn layer_has_level(layer: usize, level: usize) -> bool {
     layer == 0 || t::MET1_LEVELS.contains(&level)
-}
-
-/// Grid line v is slot v / 2 when v is even and gate column v / 2 when odd.
-pub fn line_x(v: usize) -> String {
-    if v % 2 == 0 { slot_x(v / 2) } else { gate_x(v / 2) }
 }
 
 /// Every line carries li1 on every level and met1 on the met1 levels.
@@ -306,6 +267,7 @@ fn band_of(half: usize, p: bool) -> usize {
 
 struct Grid<'a> {
     instance: &'a Instance,
+    sites: i64,
     columns: usize,
     slots: usize,
     lines: usize,
@@ -319,8 +281,9 @@ impl Grid<'_> {
         (0..self.instance.devices.len()).filter(|&i| self.instance.bands(i).contains(&band)).collect()
     }
 
-    fn live(&self, v: usize) -> String {
-        if v == 0 { "true".into() } else { active((v - 1) / 2) }
+    /// x of grid line v in nm.
+    fn x(&self, v: usize) -> i64 {
+        t::line_x(self.sites, v)
     }
 
     fn signal(&self, n: usize) -> bool {
@@ -349,11 +312,13 @@ struct Terminals {
     reasons: Vec<Vec<Vec<Vec<String>>>>,
 }
 
-pub fn write(instance: &Instance, options: &Options) -> String {
+/// The model of `instance` in a cell of `sites` sites.
+pub fn write(instance: &Instance, sites: i64, options: &Options) -> String {
     let mut smt = Smt { decls: String::new(), text: String::new() };
-    let columns = instance.columns;
+    let columns = t::columns_for(sites);
     let grid = Grid {
         instance,
+        sites,
         columns,
         slots: columns + 1,
         lines: 2 * columns + 1,
@@ -366,36 +331,43 @@ pub fn write(instance: &Instance, options: &Options) -> String {
     placement(&mut smt, &grid);
     diffusion(&mut smt, &grid);
     contacts(&mut smt, &grid);
-    positions(&mut smt, &grid);
+    if options.keeps("breaks") {
+        breaks(&mut smt, &grid);
+    }
     poly(&mut smt, &grid);
     pads(&mut smt, &grid);
-    if options.symmetry {
+    if options.keeps("symmetry") {
         symmetry(&mut smt, &grid);
     }
     if !options.placement_only {
         let terminals = terminals(&mut smt, &grid);
         occupancy(&mut smt, &grid, &terminals);
-        spacing(&mut smt, &grid);
-        crowding(&mut smt, &grid);
-        cuts(&mut smt, &grid);
-        stubs(&mut smt, &grid, &terminals);
-        ends(&mut smt, &grid);
-        if options.ranks {
-            connectivity(&mut smt, &grid);
+        let groups: [(&str, &dyn Fn(&mut Smt)); 7] = [
+            ("spacing", &|smt| spacing(smt, &grid)),
+            ("crowding", &|smt| crowding(smt, &grid)),
+            ("cuts", &|smt| cuts(smt, &grid)),
+            ("stubs", &|smt| stubs(smt, &grid, &terminals)),
+            ("ends", &|smt| ends(smt, &grid)),
+            ("partitions", &|smt| partitions(smt, &grid, &terminals)),
+            ("pins", &|smt| pins(smt, &grid)),
+        ];
+        for (name, group) in groups {
+            if options.keeps(name) {
+                group(&mut smt);
+            }
         }
-        pins(&mut smt, &grid);
     }
 
     let part = if options.placement_only { "placement part of the model" } else { "placement and routing model" };
     format!(
-        "; {part} of {}, lengths in 5 nm units, written by yamuk\n(set-logic ALL)\n{}{}",
+        "; {part} of {} at {sites} sites, written by yamuk\n(set-logic ALL)\n{}{}",
         instance.cell, smt.decls, smt.text
     )
 }
 
 fn width(smt: &mut Smt, grid: &Grid) {
-    smt.int("W");
-    smt.assert(&format!("(and (bvuge W {}) (bvule W {}))", num(grid.instance.min_sites), num(grid.instance.max_sites)));
+    writeln!(smt.decls, "(declare-const W Int)").unwrap();
+    smt.assert(&format!("(= W {})", grid.sites));
 }
 
 /// Each device in one band of its type and one column, at most one device a band and column.
@@ -514,60 +486,20 @@ fn contacts(smt: &mut Smt, grid: &Grid) {
     }
 }
 
-/// Column and slot x positions from the rule distances.
-fn positions(smt: &mut Smt, grid: &Grid) {
-    smt.comment("positions");
-    let r = &grid.instance.rules;
-    let columns = grid.columns;
-    for c in 0..columns {
-        let any: Vec<String> = (0..4).map(|b| occupied(b, c)).collect();
-        smt.define(&used(c), &or(&any));
-        // an active column without devices is a routing channel; inactive ones close up at the end
-        smt.boolean(&active(c));
-        smt.assert(&implies(&used(c), &active(c)));
-        if c + 1 < columns {
-            smt.assert(&implies(&active(c + 1), &active(c)));
-        }
-        smt.int(&gate_x(c));
-    }
-    for s in 0..grid.slots {
-        smt.int(&slot_x(s));
-    }
-    let widest = grid.instance.max_sites * r.site;
-    for v in 0..grid.lines {
-        smt.assert(&format!("(bvule {} {})", line_x(v), num(widest)));
-    }
-    smt.assert(&format!("(bvuge {} {})", slot_x(0), num(r.first_contact)));
-    let half = r.half_gate_pitch;
-    for c in 0..columns {
-        let (g, left, right) = (gate_x(c), slot_x(c), slot_x(c + 1));
-        smt.assert(&implies(
-            &active(c),
-            &and(&[apart(&g, &left, half), apart(&right, &g, half), inside(&right, r.first_contact, r.site)]),
-        ));
-        smt.assert(&implies(&not(&active(c)), &format!("(and (= {g} {left}) (= {right} {left}))")));
-    }
+/// A strip that ends at slot s and the next one in its band keep difftap.3 between their
+/// contacts. On the fixed pitch that takes two empty columns between them.
+fn breaks(smt: &mut Smt, grid: &Grid) {
+    smt.comment("diffusion breaks");
+    let pitch = 2 * t::CONTACT_TO_GATE;
     for b in 0..4 {
-        for s in 0..grid.slots {
-            if s >= 1 {
-                smt.assert(&implies(
-                    &and(&[contact(b, s), occupied(b, s - 1)]),
-                    &apart(&slot_x(s), &gate_x(s - 1), r.contact_to_gate),
-                ));
-            }
-            if s < columns {
-                smt.assert(&implies(
-                    &and(&[contact(b, s), occupied(b, s)]),
-                    &apart(&gate_x(s), &slot_x(s), r.contact_to_gate),
-                ));
-            }
-        }
-        // a strip that ends at slot s and the next that starts at slot u keep difftap.3
-        for s in 1..columns {
-            for u in s + 1..columns {
+        for s in 1..grid.columns {
+            for u in s + 1..grid.columns {
+                if (u - s) as i64 * pitch >= t::BREAK {
+                    break;
+                }
                 let mut terms = vec![occupied(b, s - 1), occupied(b, u)];
                 terms.extend((s..u).map(|c| not(&occupied(b, c))));
-                smt.assert(&implies(&and(&terms), &apart(&slot_x(u), &slot_x(s), r.break_pitch)));
+                smt.assert(&not(&and(&terms)));
             }
         }
     }
@@ -577,7 +509,6 @@ fn positions(smt: &mut Smt, grid: &Grid) {
 fn poly(smt: &mut Smt, grid: &Grid) {
     smt.comment("poly");
     let instance = grid.instance;
-    let r = &instance.rules;
     for h in 0..2 {
         for c in 0..grid.columns {
             let (nb, pb) = (band_of(h, false), band_of(h, true));
@@ -598,44 +529,50 @@ fn poly(smt: &mut Smt, grid: &Grid) {
                     }
                 }
             }
-            // a line runs through both bands of its half, so it keeps poly.4 from diffusion ends there
-            for b in [nb, pb] {
-                smt.assert(&implies(
-                    &and(&[line(h, c), not(&occupied(b, c)), contact(b, c)]),
-                    &apart(&gate_x(c), &slot_x(c), r.gate_over_empty),
-                ));
-                smt.assert(&implies(
-                    &and(&[line(h, c), not(&occupied(b, c)), contact(b, c + 1)]),
-                    &apart(&slot_x(c + 1), &gate_x(c), r.gate_over_empty),
-                ));
-            }
         }
     }
+
+    // A joined line crosses both pfet bands to the middle. Where a pfet band has no device in
+    // its column, the line passes between the diffusion ends on either side, and one contact
+    // pitch is too close for poly.4.
+    let over_empty = t::CONTACT_TO_DIFF_EDGE + t::POLY_DIFF_SPACE + t::GATE_L / 2;
     for c in 0..grid.columns {
         smt.boolean(&join(c));
         let same: Vec<String> = (0..grid.nets).map(|n| and(&[gate_net(0, c, n), gate_net(1, c, n)])).collect();
         smt.assert(&implies(&join(c), &and(&[line(0, c), line(1, c), or(&same)])));
-        for b in 0..4 {
-            for s in [c, c + 1] {
-                let pass = and(&[join(c), not(&occupied(b, c)), contact(b, s)]);
-                let gap = if s == c {
-                    apart(&gate_x(c), &slot_x(c), r.gate_over_empty)
-                } else {
-                    apart(&slot_x(c + 1), &gate_x(c), r.gate_over_empty)
-                };
-                smt.assert(&implies(&pass, &gap));
+        if t::CONTACT_TO_GATE < over_empty {
+            for h in 0..2 {
+                let pb = band_of(h, true);
+                for s in [c, c + 1] {
+                    let present: Vec<String> = (0..grid.nets).map(|n| node(pb, s, n)).collect();
+                    smt.assert(&not(&and(&[join(c), not(&occupied(pb, c)), or(&present)])));
+                }
             }
         }
     }
 }
 
+/// Pad centre offsets: shifted left, centred, shifted right.
+const SHIFTS: [i64; 3] = [-1, 0, 1];
+
+fn shifted(h: usize, c: usize, k: i64) -> String {
+    match k {
+        -1 => shift(h, c, false),
+        1 => shift(h, c, true),
+        _ => and(&[not(&shift(h, c, false)), not(&shift(h, c, true))]),
+    }
+}
+
 /// Gate-contact pads in the npc channel: centred on the gate or shifted either way, clear of
-/// the neighbouring lines (poly.2) and pads (li.3) and of the cell edges.
+/// the neighbouring lines (poly.2), of the neighbouring pads (poly.2 and li.3) and of the cell
+/// edges.
 fn pads(smt: &mut Smt, grid: &Grid) {
     smt.comment("pads");
-    let r = &grid.instance.rules;
-    let pad_line_gap = r.pad_half_w + r.poly_space + r.gate_half_l;
-    let pad_pad_gap = 2 * r.pad_li_half_w + r.li_space;
+    let pitch = 2 * t::CONTACT_TO_GATE;
+    let pad_line_gap = t::PAD_W / 2 + t::POLY_SPACE + t::GATE_L / 2;
+    let pad_pad_gap = (t::PAD_LI_W + t::LI_SPACE).max(t::PAD_W + t::POLY_SPACE);
+    let edge = t::PAD_LI_W / 2 + t::LI_SPACE / 2;
+    let width = grid.sites * t::SITE_W;
     for h in 0..2 {
         for c in 0..grid.columns {
             let p = pad(h, c);
@@ -646,39 +583,28 @@ fn pads(smt: &mut Smt, grid: &Grid) {
             smt.assert(&not(&and(&[left.clone(), right.clone()])));
             smt.assert(&implies(&p, &line(h, c)));
             smt.assert(&implies(&line(h, c), &or(&[p.clone(), and(&[join(c), pad(1 - h, c)])])));
-            let centre = pad_centre(h, c, r.pad_shift);
-            smt.assert(&implies(
-                &p,
-                &and(&[
-                    format!("(bvuge {centre} {})", num(r.pad_li_half_w + r.edge_li)),
-                    inside(&centre, r.pad_li_half_w + r.edge_li, r.site),
-                ]),
-            ));
-            if c + 1 < grid.columns {
-                smt.assert(&implies(&and(&[p.clone(), line(h, c + 1)]), &apart(&gate_x(c + 1), &centre, pad_line_gap)));
-                smt.assert(&implies(
-                    &and(&[p.clone(), pad(h, c + 1)]),
-                    &apart(&pad_centre(h, c + 1, r.pad_shift), &centre, pad_pad_gap),
-                ));
-            }
-            if c >= 1 {
-                smt.assert(&implies(&and(&[p.clone(), line(h, c - 1)]), &apart(&centre, &gate_x(c - 1), pad_line_gap)));
+            for k in SHIFTS {
+                let here = and(&[p.clone(), shifted(h, c, k)]);
+                let centre = grid.x(2 * c + 1) + k * t::PAD_SHIFT;
+                if centre - edge < 0 || centre + edge > width {
+                    smt.assert(&not(&here));
+                }
+                if c + 1 < grid.columns {
+                    if pitch - k * t::PAD_SHIFT < pad_line_gap {
+                        smt.assert(&not(&and(&[here.clone(), line(h, c + 1)])));
+                    }
+                    for k2 in SHIFTS {
+                        if pitch + (k2 - k) * t::PAD_SHIFT < pad_pad_gap {
+                            smt.assert(&not(&and(&[here.clone(), pad(h, c + 1), shifted(h, c + 1, k2)])));
+                        }
+                    }
+                }
+                if c >= 1 && pitch + k * t::PAD_SHIFT < pad_line_gap {
+                    smt.assert(&not(&and(&[here.clone(), line(h, c - 1)])));
+                }
             }
         }
     }
-}
-
-fn pad_centre(h: usize, c: usize, step: i64) -> String {
-    format!(
-        "(bvsub (bvadd {} (ite {} {} {})) (ite {} {} {}))",
-        gate_x(c),
-        shift(h, c, true),
-        num(step),
-        num(0),
-        shift(h, c, false),
-        num(step),
-        num(0)
-    )
 }
 
 /// Equal devices of one class, each a list of device indices in order.
@@ -696,36 +622,34 @@ pub fn equal_classes(instance: &Instance) -> Vec<Vec<usize>> {
 
 /// A layout mirrored left to right, or with its halves exchanged about the middle rail, is the
 /// same cell, and so is one with two equal devices swapped. One of each is kept: the first
-/// device that has no equal sits in the lower half and in the left half of the active columns,
-/// and equal devices come in order of band and column.
+/// device that has no equal sits in the lower half and in the left half of the columns, and
+/// equal devices come in order of band and column.
 fn symmetry(smt: &mut Smt, grid: &Grid) {
     smt.comment("symmetry");
     let instance = grid.instance;
-    let classes = equal_classes(instance);
     let columns = grid.columns;
-    let position = |i: usize| -> String {
-        let terms: Vec<String> = instance
-            .bands(i)
-            .iter()
-            .enumerate()
-            .flat_map(|(k, &b)| (0..columns).map(move |c| (k, b, c)))
-            .map(|(k, b, c)| format!("(ite {} {} {})", place(i, b, c), num((k * columns + c) as i64), num(0)))
-            .collect();
-        format!("(bvadd {})", terms.join(" "))
+    let spots = |i: usize| -> Vec<String> {
+        instance.bands(i).iter().flat_map(|&b| (0..columns).map(move |c| place(i, b, c))).collect()
     };
+    let classes = equal_classes(instance);
     for class in &classes {
         for pair in class.windows(2) {
-            smt.assert(&format!("(bvult {} {})", position(pair[0]), position(pair[1])));
+            let (first, second) = (spots(pair[0]), spots(pair[1]));
+            for p in 0..first.len() {
+                for q in 0..=p {
+                    smt.assert(&not(&and(&[first[p].clone(), second[q].clone()])));
+                }
+            }
         }
     }
     let Some(lone) = classes.iter().find(|class| class.len() == 1).map(|class| class[0]) else { return };
-    let lower = instance.bands(lone)[0];
-    let choices: Vec<String> = (0..columns).map(|c| place(lone, lower, c)).collect();
-    smt.assert(&or(&choices));
-    let active: Vec<String> = (0..columns).map(active).collect();
-    let column: Vec<String> =
-        (0..columns).map(|c| format!("(ite {} {} {})", place(lone, lower, c), num(2 * c as i64), num(0))).collect();
-    smt.assert(&format!("(bvult (bvadd {}) {})", column.join(" "), count(&active)));
+    let [lower, upper] = instance.bands(lone);
+    for c in 0..columns {
+        smt.assert(&not(&place(lone, upper, c)));
+        if 2 * c + 1 > columns {
+            smt.assert(&not(&place(lone, lower, c)));
+        }
+    }
 }
 
 /// Contacts and pads put their net's li1 on the points they cover.
@@ -771,8 +695,7 @@ fn terminals(smt: &mut Smt, grid: &Grid) -> Terminals {
     Terminals { reasons }
 }
 
-/// One net a point; supplies only where their contacts are; nothing on the lines of columns
-/// that are not active.
+/// One net a point; supplies only where their contacts are.
 fn occupancy(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
     smt.comment("occupancy");
     for v in 0..grid.lines {
@@ -802,15 +725,25 @@ fn occupancy(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
                     smt.assert(&e);
                 }
                 smt.define(&taken(layer, v, l), &or(&here));
-                smt.assert(&implies(&not(&grid.live(v)), &not(&taken(layer, v, l))));
             }
+        }
+    }
+
+    // an mcon joins li1 and met1 of its net on a slot line
+    for v in (0..grid.lines).step_by(2) {
+        for &l in &t::MET1_LEVELS {
+            let vias: Vec<String> = grid.routed.iter().map(|&n| mcon(v, l, n)).collect();
+            for &n in &grid.routed {
+                smt.boolean(&mcon(v, l, n));
+                smt.assert(&implies(&mcon(v, l, n), &and(&[point(0, v, l, n), point(1, v, l, n)])));
+            }
+            smt.define(&mcon_any(v, l), &or(&vias));
         }
     }
 }
 
-/// Neighbouring lines are at most 0.215 um apart, closer than li.3 allows, so two nets never
-/// hold li1 side by side on a level. Slot lines are 0.36 um apart at least, which li.3 and m1.2
-/// allow.
+/// Neighbouring lines are 0.215 um apart, closer than li.3 and m1.2 allow, so two nets never
+/// hold li1 or met1 side by side on a level. Slot lines are 0.43 um apart, which both allow.
 fn spacing(smt: &mut Smt, grid: &Grid) {
     smt.comment("spacing");
     for layer in 0..2 {
@@ -831,8 +764,7 @@ fn spacing(smt: &mut Smt, grid: &Grid) {
 
 /// The li1 of a pfet contact reaches the level under the middle rail, and a supply contact's
 /// li1 runs to the rail, so another net keeps off those points of the slot line. A pad's li1 is
-/// wider than a point: a point of another net two lines away on the channel level needs a
-/// bridge of the pad's net between them, unless it is a pad itself.
+/// wider than a point, and a shifted one reaches within li.3 of the next gate line.
 fn crowding(smt: &mut Smt, grid: &Grid) {
     smt.comment("crowding");
     let instance = grid.instance;
@@ -869,38 +801,35 @@ fn crowding(smt: &mut Smt, grid: &Grid) {
             }
         }
     }
+    // a pad shifted towards the next gate line comes within li.3 of that line's point on the
+    // channel level, unless the slot line between bridges them
+    let pitch = 2 * t::CONTACT_TO_GATE;
     for h in 0..2 {
         let ch = t::CHANNEL_LEVEL[h];
         for c in 0..grid.columns {
-            for (next, between) in [(c + 1, c + 1), (c.wrapping_sub(1), c)] {
+            for (k, next) in [(1, c + 1), (-1, c.wrapping_sub(1))] {
                 if next >= grid.columns {
                     continue;
                 }
+                let gap = pitch - t::PAD_LI_W / 2 - t::PAD_SHIFT - t::LI_W / 2;
+                if gap >= t::LI_SPACE {
+                    continue;
+                }
+                let between = if k == 1 { 2 * c + 2 } else { 2 * c };
                 smt.assert(&implies(
-                    &and(&[pad(h, c), taken(0, 2 * next + 1, ch), not(&taken(0, 2 * between, ch))]),
-                    &pad(h, next),
+                    &and(&[pad(h, c), shifted(h, c, k), taken(0, 2 * next + 1, ch)]),
+                    &taken(0, between, ch),
                 ));
             }
         }
     }
 }
 
-/// An mcon joins li1 and met1 of its net on a slot line. Two mcons on close levels of one slot
-/// line are too close whatever their nets, and on neighbouring slot lines their met1 pads need
-/// the mcon pitch.
+/// Two mcons on close levels of one slot line are too close whatever their nets, and on
+/// neighbouring slot lines their met1 pads need the mcon pitch.
 fn cuts(smt: &mut Smt, grid: &Grid) {
     smt.comment("cuts");
     let r = &grid.instance.rules;
-    for v in (0..grid.lines).step_by(2) {
-        for &l in &t::MET1_LEVELS {
-            let vias: Vec<String> = grid.routed.iter().map(|&n| mcon(v, l, n)).collect();
-            for &n in &grid.routed {
-                smt.boolean(&mcon(v, l, n));
-                smt.assert(&implies(&mcon(v, l, n), &and(&[point(0, v, l, n), point(1, v, l, n)])));
-            }
-            smt.define(&mcon_any(v, l), &or(&vias));
-        }
-    }
     let close = |a: usize, b: usize| (t::LEVELS[a] - t::LEVELS[b]).abs() < 5 * r.mcon_close;
     for v in (0..grid.lines).step_by(2) {
         for &l in &t::MET1_LEVELS {
@@ -908,9 +837,8 @@ fn cuts(smt: &mut Smt, grid: &Grid) {
                 if close(l, m) && m > l {
                     smt.assert(&not(&and(&[mcon_any(v, l), mcon_any(v, m)])));
                 }
-                if close(l, m) && v + 2 < grid.lines {
-                    let both = and(&[mcon_any(v, l), mcon_any(v + 2, m)]);
-                    smt.assert(&implies(&both, &apart(&line_x(v + 2), &line_x(v), r.mcon_pitch)));
+                if close(l, m) && v + 2 < grid.lines && t::units(grid.x(v + 2) - grid.x(v)) < r.mcon_pitch {
+                    smt.assert(&not(&and(&[mcon_any(v, l), mcon_any(v + 2, m)])));
                 }
             }
         }
@@ -940,11 +868,12 @@ fn stubs(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
                         let left = if v >= 1 { point(1, v - 1, l, n) } else { "false".into() };
                         let right = if v + 1 < grid.lines { point(1, v + 1, l, n) } else { "false".into() };
                         held.push(and(&[left.clone(), right.clone()]));
-                        if v >= 1 {
-                            held.push(and(&[left, apart(&line_x(v), &line_x(v - 1), grid.instance.rules.met1_stub)]));
+                        let stub = grid.instance.rules.met1_stub;
+                        if v >= 1 && t::units(grid.x(v) - grid.x(v - 1)) >= stub {
+                            held.push(left);
                         }
-                        if v + 1 < grid.lines {
-                            held.push(and(&[right, apart(&line_x(v + 1), &line_x(v), grid.instance.rules.met1_stub)]));
+                        if v + 1 < grid.lines && t::units(grid.x(v + 1) - grid.x(v)) >= stub {
+                            held.push(right);
                         }
                     }
                     smt.assert(&implies(&point(layer, v, l, n), &or(&held)));
@@ -1002,154 +931,164 @@ fn ends(smt: &mut Smt, grid: &Grid) {
     }
 }
 
-/// Depth of the falling ranks: a net reaches every point of its own from the root within this
-/// many steps.
-pub const DEPTH: usize = 24;
+/// A set of grid points, and the points next to it outside it.
+struct Region {
+    inside: Vec<(usize, usize, usize)>,
+    boundary: Vec<(usize, usize, usize)>,
+}
 
-/// Every point of a net is the net's one root or has a parent, a neighbour of the same net one
-/// rank lower at least, so all of a net's points hang together. Ranks are written in order
-/// encoding (rank at least k) and roots sit where terminals may be.
-fn connectivity(smt: &mut Smt, grid: &Grid) {
-    smt.comment("connectivity");
-    let at_least = |layer: usize, v: usize, l: usize, k: usize| format!("rk{layer}_{v}_{l}_{k}");
-    for v in 0..grid.lines {
-        for l in 0..grid.levels {
-            for layer in 0..2 {
-                if !has_point(layer, v, l) {
+fn region(grid: &Grid, n: usize, within: &dyn Fn(usize, usize, usize) -> bool) -> Region {
+    let mut inside = Vec::new();
+    let mut boundary = std::collections::BTreeSet::new();
+    for layer in 0..2 {
+        for v in 0..grid.lines {
+            for l in 0..grid.levels {
+                if !has_point(layer, v, l) || !within(layer, v, l) {
                     continue;
                 }
-                for k in 1..DEPTH {
-                    smt.boolean(&at_least(layer, v, l, k));
-                    if k > 1 {
-                        smt.assert(&implies(&at_least(layer, v, l, k), &at_least(layer, v, l, k - 1)));
-                    }
+                inside.push((layer, v, l));
+                let mut next: Vec<(usize, usize, usize)> =
+                    grid.neighbours(layer, v, l).into_iter().map(|(w, m)| (layer, w, m)).collect();
+                if grid.via(v, l, n) != "false" {
+                    next.push((1 - layer, v, l));
                 }
+                boundary.extend(next.into_iter().filter(|&(a, w, m)| !within(a, w, m)));
             }
         }
     }
-    // lower(a, b): the rank of point a is below that of point b
-    let mut lower_done = std::collections::BTreeSet::new();
-    let mut lower = |smt: &mut Smt, a: (usize, usize, usize), b: (usize, usize, usize)| -> String {
-        let name = format!("lt_{}_{}_{}_{}_{}_{}", a.0, a.1, a.2, b.0, b.1, b.2);
-        if lower_done.insert(name.clone()) {
-            smt.boolean(&name);
-            smt.assert(&implies(&name, &at_least(b.0, b.1, b.2, 1)));
-            for k in 1..DEPTH {
-                let next = if k + 1 < DEPTH { at_least(b.0, b.1, b.2, k + 1) } else { "false".into() };
-                smt.assert(&implies(&and(&[name.clone(), at_least(a.0, a.1, a.2, k)]), &next));
+    Region { inside, boundary: boundary.into_iter().collect() }
+}
+
+/// A net with terminals on both sides of a region uses a point next to it. The regions are
+/// the parts left of each line and below each level, and every band of lines in each half.
+/// These cuts follow from connectivity and cost no layout; the runner adds further ones for
+/// the regions of the pieces that an answer leaves apart, until every net is in one piece.
+fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
+    smt.comment("partitions");
+    let halves = [(0, t::LEVELS.len() / 2 - 1), (t::LEVELS.len() / 2, t::LEVELS.len() - 1)];
+    let mut shapes: Vec<Box<dyn Fn(usize, usize, usize) -> bool>> = Vec::new();
+    for k in 0..grid.lines - 1 {
+        shapes.push(Box::new(move |_, v, _| v <= k));
+    }
+    for k in 0..grid.levels - 1 {
+        shapes.push(Box::new(move |_, _, l| l <= k));
+    }
+    for first in 0..grid.lines {
+        for last in first..grid.lines {
+            for (low, high) in halves {
+                shapes.push(Box::new(move |_, v, l| first <= v && v <= last && low <= l && l <= high));
             }
         }
-        name
-    };
-    let candidate = |v: usize, l: usize| -> bool {
-        if v % 2 == 0 { (0..4).any(|b| t::STRAPS.iter().any(|&k| t::strap_levels(b, k).contains(&l))) } else { t::CHANNEL_LEVEL.contains(&l) }
-    };
+    }
     for &n in &grid.routed {
-        let mut roots = Vec::new();
-        for v in 0..grid.lines {
-            for l in 0..grid.levels {
-                for layer in 0..2 {
-                    if !has_point(layer, v, l) {
+        for (index, within) in shapes.iter().enumerate() {
+            let region = region(grid, n, within.as_ref());
+            let mut inner = Vec::new();
+            let mut outer = Vec::new();
+            for v in 0..grid.lines {
+                for l in 0..grid.levels {
+                    if terminals.reasons[v][l][n].is_empty() {
                         continue;
                     }
-                    let mut parents = Vec::new();
-                    for (w, m) in grid.neighbours(layer, v, l) {
-                        let below = lower(smt, (layer, w, m), (layer, v, l));
-                        parents.push(and(&[point(layer, w, m, n), below]));
-                    }
-                    let via = grid.via(v, l, n);
-                    if via != "false" {
-                        let below = lower(smt, (1 - layer, v, l), (layer, v, l));
-                        parents.push(and(&[via, below]));
-                    }
-                    if layer == 0 && candidate(v, l) {
-                        let name = root(v, l, n);
-                        smt.boolean(&name);
-                        smt.assert(&implies(&name, &terminal(v, l, n)));
-                        parents.push(name.clone());
-                        roots.push(name);
-                    }
-                    smt.assert(&implies(&point(layer, v, l, n), &or(&parents)));
+                    if region.inside.contains(&(0, v, l)) { inner.push(terminal(v, l, n)) } else { outer.push(terminal(v, l, n)) }
                 }
             }
-        }
-        if let Some(e) = at_most_one(&roots) {
-            smt.assert(&e);
+            if inner.is_empty() || outer.is_empty() {
+                continue;
+            }
+            let (a, b) = (format!("pi_{index}_{n}"), format!("po_{index}_{n}"));
+            smt.boolean(&a);
+            smt.boolean(&b);
+            for term in &inner {
+                smt.assert(&implies(term, &a));
+            }
+            for term in &outer {
+                smt.assert(&implies(term, &b));
+            }
+            let mut cut = vec![not(&a), not(&b)];
+            cut.extend(region.boundary.iter().map(|&(layer, v, l)| point(layer, v, l, n)));
+            smt.assert(&or(&cut));
         }
     }
 }
 
-/// Every pin has two access points: a platform track crossing one of its li1 points or wires
-/// on a track level, with room for the router's mcon, met1 and via clear of other nets' met1.
-fn pins(smt: &mut Smt, grid: &Grid) {
-    smt.comment("access points");
-    let r = &grid.instance.rules;
-    let tracks = grid.instance.max_sites as usize;
-    for v in 0..grid.lines {
-        for k in 0..tracks {
-            let at = num(r.platform_x0 + r.site * k as i64);
-            let x = line_x(v);
-            smt.define(&far(v, k), &or(&[apart(&x, &at, r.access_clear), format!("(bvule (bvadd {x} {}) {at})", num(r.access_clear))]));
-            smt.define(&clear(v, k), &or(&[apart(&x, &at, r.access_wire), format!("(bvule (bvadd {x} {}) {at})", num(r.access_wire))]));
-            smt.define(&on_track(v, k), &format!("(= {x} {at})"));
-            for w in [v + 1, v + 2] {
-                if w < grid.lines {
-                    smt.define(&spans(v, w, k), &format!("(and (bvule {x} {at}) (bvuge {} {at}))", line_x(w)));
+/// The routing graph of every routed net, for the runner's connectivity check: the points, the
+/// pairs that are drawn joined when both are of the net, the mcons that join the two layers and
+/// the terminals.
+pub fn graph(instance: &Instance, sites: i64) -> serde_json::Value {
+    let columns = t::columns_for(sites);
+    let lines = 2 * columns + 1;
+    let mut nets = Vec::new();
+    for n in instance.signal_nets() {
+        let mut points = Vec::new();
+        let mut joins = Vec::new();
+        let mut vias = Vec::new();
+        let mut ends = Vec::new();
+        for layer in 0..2 {
+            for v in 0..lines {
+                for l in 0..t::LEVELS.len() {
+                    if !has_point(layer, v, l) {
+                        continue;
+                    }
+                    points.push(point(layer, v, l, n));
+                    if layer == 0 {
+                        ends.push(serde_json::json!([terminal(v, l, n), point(0, v, l, n)]));
+                    }
+                    for (w, m) in neighbours(lines, layer, v, l) {
+                        if (w, m) > (v, l) {
+                            joins.push(serde_json::json!([point(layer, v, l, n), point(layer, w, m, n)]));
+                        }
+                    }
                 }
             }
         }
+        for v in (0..lines).step_by(2) {
+            for &l in &t::MET1_LEVELS {
+                vias.push(serde_json::json!([mcon(v, l, n), point(0, v, l, n), point(1, v, l, n)]));
+            }
+        }
+        nets.push(serde_json::json!({
+            "net": instance.nets[n].name,
+            "points": points,
+            "joins": joins,
+            "vias": vias,
+            "terminals": ends,
+        }));
     }
+    serde_json::json!({ "cell": instance.cell, "width": sites, "nets": nets })
+}
+
+/// Every pin has two access points: li1 points of its net on a free kit track, where the
+/// router's mcon and its met1 pad fit clear of other nets' met1 and mcons. From there the
+/// router runs met1 along the track.
+fn pins(smt: &mut Smt, grid: &Grid) {
+    smt.comment("access points");
     for &n in &grid.routed {
         if !grid.instance.nets[n].pin {
             continue;
         }
         let mut count = Vec::new();
-        for k in 0..tracks {
+        for v in 0..grid.lines {
             for &l in &t::ACCESS_LEVELS {
-                let mut reach: Vec<String> = (0..grid.lines).map(|v| and(&[grid.at(0, v, l, n), on_track(v, k)])).collect();
-                for v in 0..grid.lines {
-                    for (w, _) in grid.neighbours(0, v, l) {
-                        if w > v {
-                            reach.push(and(&[point(0, v, l, n), point(0, w, l, n), spans(v, w, k)]));
-                        }
-                    }
-                }
-                // a pad's li1 is wide enough for the router's mcon where its centre is near the track
-                if let Some(h) = t::CHANNEL_LEVEL.iter().position(|&ch| ch == l) {
-                    let x = r.platform_x0 + r.site * k as i64;
-                    let slack = r.pad_li_half_w - r.li_half_w;
-                    for c in 0..grid.columns {
-                        let centre = pad_centre(h, c, r.pad_shift);
-                        let near = format!(
-                            "(and (bvuge {centre} {}) (bvule {centre} {}))",
-                            num((x - slack).max(0)),
-                            num(x + slack)
-                        );
-                        reach.push(and(&[pad(h, c), gate_net(h, c, n), near]));
-                    }
-                }
-                let mut terms = vec![format!("(bvugt W {})", num(k as i64)), or(&reach)];
-                if layer_has_level(1, l) {
-                    for v in 0..grid.lines {
-                        terms.push(or(&[clear(v, k), not(&taken(1, v, l)), point(1, v, l, n)]));
-                        if v % 2 == 0 {
-                            terms.push(or(&[far(v, k), not(&mcon_any(v, l)), mcon(v, l, n)]));
-                        }
-                        // points side by side on a level are one net, so two taken ones are a wire
-                        if v + 1 < grid.lines {
-                            let passing = and(&[spans(v, v + 1, k), taken(1, v, l), taken(1, v + 1, l)]);
-                            terms.push(implies(&passing, &point(1, v, l, n)));
+                let mut terms = vec![point(0, v, l, n)];
+                for w in [v.wrapping_sub(1), v, v + 1] {
+                    if w < grid.lines && layer_has_level(1, l) {
+                        terms.push(or(&[not(&taken(1, w, l)), point(1, w, l, n)]));
+                        if w % 2 == 0 && w != v {
+                            terms.push(or(&[not(&mcon_any(w, l)), mcon(w, l, n)]));
                         }
                     }
                 }
                 for m in [l.wrapping_sub(1), l + 1] {
                     if t::MET1_LEVELS.contains(&m) {
-                        for v in (0..grid.lines).step_by(2) {
-                            terms.push(or(&[far(v, k), not(&mcon_any(v, m)), grid.via(v, m, n)]));
+                        for w in [v.wrapping_sub(1), v, v + 1] {
+                            if w < grid.lines && w % 2 == 0 {
+                                terms.push(or(&[not(&mcon_any(w, m)), grid.via(w, m, n)]));
+                            }
                         }
                     }
                 }
-                let a = access(n, k, l);
+                let a = access(n, v, l);
                 smt.boolean(&a);
                 smt.assert(&implies(&a, &and(&terms)));
                 count.push(a);

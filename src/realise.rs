@@ -47,6 +47,7 @@ pub struct Placed {
 /// The decisions read back from a solution, in nm.
 pub struct Decisions {
     pub sites: i64,
+    pub columns: usize,
     pub placed: Vec<Placed>,
     pub gate_x: Vec<i64>,
     pub slot_x: Vec<i64>,
@@ -54,12 +55,16 @@ pub struct Decisions {
 
 pub fn decisions(instance: &Instance, solution: &Solution) -> Result<Decisions, String> {
     let sites = solution.int("W")?;
+    if sites < 1 || sites > instance.max_sites {
+        return Err(format!("the solution's width of {sites} sites is outside the instance's range"));
+    }
+    let columns = t::columns_for(sites);
     let mut placed = Vec::new();
     for i in 0..instance.devices.len() {
         let spots: Vec<(usize, usize)> = instance
             .bands(i)
             .iter()
-            .flat_map(|&b| (0..instance.columns).map(move |c| (b, c)))
+            .flat_map(|&b| (0..columns).map(move |c| (b, c)))
             .filter(|&(b, c)| solution.truth(&model::place(i, b, c)))
             .collect();
         if spots.len() != 1 {
@@ -67,9 +72,9 @@ pub fn decisions(instance: &Instance, solution: &Solution) -> Result<Decisions, 
         }
         placed.push(Placed { device: i, band: spots[0].0, column: spots[0].1, flip: solution.truth(&model::flip(i)) });
     }
-    let gate_x = (0..instance.columns).map(|c| solution.int(&model::gate_x(c)).map(|v| v * 5)).collect::<Result<Vec<_>, _>>()?;
-    let slot_x = (0..=instance.columns).map(|s| solution.int(&model::slot_x(s)).map(|v| v * 5)).collect::<Result<Vec<_>, _>>()?;
-    Ok(Decisions { sites, placed, gate_x, slot_x })
+    let gate_x = (0..columns).map(|c| t::line_x(sites, 2 * c + 1)).collect();
+    let slot_x = (0..=columns).map(|s| t::line_x(sites, 2 * s)).collect();
+    Ok(Decisions { sites, columns, placed, gate_x, slot_x })
 }
 
 struct Drawing {
@@ -118,7 +123,7 @@ fn licon_rows(band: usize, w: i64) -> Vec<i64> {
 pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> Result<Layout, String> {
     let d = decisions(instance, solution)?;
     let width = d.sites * t::SITE_W;
-    let columns = instance.columns;
+    let columns = d.columns;
     let slots = columns + 1;
     let net_name = |n: usize| instance.nets[n].name.as_str();
     let mut drawing = Drawing { shapes: Vec::new() };
@@ -262,41 +267,44 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         drawing.add(Layer::Li1, Rect::centred(x, y, t::LI_W, t::MCON), Some("VPWR"));
     }
 
-    // gate lines, joins and pads
+    // gate lines, joins and pads; a line runs from its outermost gate to its pad, or on to the
+    // middle where it is joined
     for c in 0..columns {
         let joined = solution.truth(&model::join(c));
-        let mut spans: Vec<(i64, i64, usize)> = Vec::new();
         for h in 0..2 {
-            let devices: Vec<&&Placed> = [if h == 0 { 0 } else { 3 }, if h == 0 { 1 } else { 2 }]
-                .iter()
-                .filter_map(|&b| at.get(&(b, c)))
-                .collect();
-            if devices.is_empty() {
-                continue;
-            }
-            let net = instance.devices[devices[0].device].gate;
-            let (lo, hi) = (t::NDIFF_BOTTOM - t::POLY_ENDCAP, t::PDIFF_TOP + t::POLY_ENDCAP);
+            let (nb, pb) = if h == 0 { (0, 1) } else { (3, 2) };
+            let (n_dev, p_dev) = (at.get(&(nb, c)), at.get(&(pb, c)));
+            let Some(first) = n_dev.or(p_dev) else { continue };
+            let net = instance.devices[first.device].gate;
+            let has_pad = solution.truth(&model::pad(h, c));
+            let lo = match (n_dev, p_dev) {
+                (Some(_), _) => t::NDIFF_BOTTOM - t::POLY_ENDCAP,
+                (None, _) if has_pad => t::PAD_LICON_Y - t::PAD_H / 2,
+                (None, Some(p)) => t::PDIFF_TOP - instance.devices[p.device].w * 5 - t::POLY_ENDCAP,
+                (None, None) => unreachable!(),
+            };
+            let hi = if joined {
+                t::HALF_H
+            } else if p_dev.is_some() {
+                t::PDIFF_TOP + t::POLY_ENDCAP
+            } else if has_pad {
+                t::PAD_LICON_Y + t::PAD_H / 2
+            } else {
+                return Err(format!("column {c}: a gate line in half {h} has no pad and no join"));
+            };
             let (y0, y1) = if h == 0 { (lo, hi) } else { (t::mirror(hi), t::mirror(lo)) };
-            spans.push((y0, y1, net));
-            if solution.truth(&model::pad(h, c)) {
+            let x = d.gate_x[c];
+            drawing.add(Layer::Poly, Rect::new(x - t::GATE_L / 2, y0, x + t::GATE_L / 2, y1), Some(net_name(net)));
+            if has_pad {
                 let shift = solution.truth(&model::shift(h, c, true)) as i64 - solution.truth(&model::shift(h, c, false)) as i64;
-                let px = d.gate_x[c] + shift * t::PAD_SHIFT;
+                let px = x + shift * t::PAD_SHIFT;
                 let py = y_in_half(h, t::PAD_LICON_Y);
                 let name = net_name(net);
                 drawing.add(Layer::Poly, Rect::centred(px, py, t::PAD_W, t::PAD_H), Some(name));
                 drawing.add(Layer::Licon, Rect::centred(px, py, t::LICON, t::LICON), Some(name));
                 let level_y = t::LEVELS[t::CHANNEL_LEVEL[h]];
-                let li = Rect::centred(px, py, t::PAD_LI_W, t::LICON).union(&Rect::centred(d.gate_x[c], level_y, t::LI_W, t::LI_W));
+                let li = Rect::centred(px, py, t::PAD_LI_W, t::LICON).union(&Rect::centred(x, level_y, t::LI_W, t::LI_W));
                 drawing.add(Layer::Li1, li, Some(name));
-            }
-        }
-        if joined && spans.len() == 2 {
-            let x = d.gate_x[c];
-            drawing.add(Layer::Poly, Rect::new(x - t::GATE_L / 2, spans[0].0, x + t::GATE_L / 2, spans[1].1), Some(net_name(spans[0].2)));
-        } else {
-            for (y0, y1, net) in spans {
-                let x = d.gate_x[c];
-                drawing.add(Layer::Poly, Rect::new(x - t::GATE_L / 2, y0, x + t::GATE_L / 2, y1), Some(net_name(net)));
             }
         }
     }
@@ -375,7 +383,7 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
             }
             _ => {
                 let net = instance.net(name).ok_or(format!("port {name} has no net"))?;
-                let rect = access_rect(instance, solution, &drawing.shapes, net).ok_or(format!("pin {name} has no access point in the solution"))?;
+                let rect = access_rect(instance, solution, &d, &drawing.shapes, net).ok_or(format!("pin {name} has no access point in the solution"))?;
                 labels.push(Label { layer: LabelLayer::Li1, text: name.into(), rect });
                 let input = port.direction == Direction::Input;
                 let area = gate_area.get(name).copied().unwrap_or(0);
@@ -393,14 +401,14 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
 }
 
 /// A label box on the pin's li1 at its first access point, checked against the drawn li1.
-fn access_rect(instance: &Instance, solution: &Solution, shapes: &[Shape], net: usize) -> Option<Rect> {
+fn access_rect(instance: &Instance, solution: &Solution, d: &Decisions, shapes: &[Shape], net: usize) -> Option<Rect> {
     let name = &instance.nets[net].name;
-    for k in 0..instance.max_sites as usize {
+    for v in 0..2 * d.columns + 1 {
         for &l in &t::ACCESS_LEVELS {
-            if !solution.truth(&model::access(net, k, l)) {
+            if !solution.truth(&model::access(net, v, l)) {
                 continue;
             }
-            let spot = Rect::centred(t::platform_x(k as i64), t::LEVELS[l], t::MCON, t::MCON);
+            let spot = Rect::centred(t::line_x(d.sites, v), t::LEVELS[l], t::MCON, t::MCON);
             let covered = shapes.iter().any(|s| {
                 s.layer == Layer::Li1
                     && s.net.as_deref() == Some(name.as_str())

@@ -58,10 +58,30 @@ pub const CONTACT_TO_DIFF_EDGE: i64 = LICON / 2 + DIFF_LICON_ENC; // 125
 pub const FIRST_CONTACT: i64 = DIFF_SPACE / 2 + CONTACT_TO_DIFF_EDGE; // 260
 pub const BREAK: i64 = 2 * CONTACT_TO_DIFF_EDGE + DIFF_SPACE; // 520 between contact centres
 
+/// Gate columns in a cell of `sites` sites. Columns sit on a fixed pitch of two contact-to-gate
+/// distances, with a contact slot on either side of each, and the first and last slots keep
+/// FIRST_CONTACT from the cell edges.
+pub fn columns_for(sites: i64) -> usize {
+    ((sites * SITE_W - 2 * FIRST_CONTACT) / (2 * CONTACT_TO_GATE)).max(0) as usize
+}
+
+/// The least width in sites with at least `columns` gate columns.
+pub fn sites_for(columns: usize) -> i64 {
+    (1..).find(|&w| columns_for(w) >= columns).unwrap()
+}
+
+/// x of grid line v in a cell of `sites` sites: slot v / 2 when v is even, gate column v / 2
+/// when odd. The lines are centred in the cell, so a mirrored layout is on the same grid.
+pub fn line_x(sites: i64, v: usize) -> i64 {
+    let columns = columns_for(sites) as i64;
+    let first = (sites * SITE_W - 2 * CONTACT_TO_GATE * columns) / 2;
+    first + CONTACT_TO_GATE * v as i64
+}
+
 // gate-contact pad in the npc channel: licon with 0.05 of poly at the sides and 0.08 above and below
 pub const PAD_W: i64 = LICON + 2 * POLY_LICON_ENC; // 270
 pub const PAD_H: i64 = LICON + 2 * POLY_LICON_ENC2; // 330
-pub const PAD_SHIFT: i64 = 60;
+pub const PAD_SHIFT: i64 = 70;
 pub const PAD_LI_W: i64 = LICON + 2 * LI_LICON_ENC2; // 330
 pub const PAD_LICON_Y: i64 = (NPC_BOTTOM + NPC_TOP) / 2; // 1160
 
@@ -268,6 +288,27 @@ mod tests {
         }
         let rows = strap_rows(Strap::Full).unwrap();
         assert!(rows[1] - rows[0] >= LICON + LICON_SPACE);
+    }
+
+    #[test]
+    fn gate_columns_on_the_fixed_pitch() {
+        // 0.26 + 3 x 0.43 + 0.26 = 1.81 um fits 4 sites (1.84), a fourth column does not
+        assert_eq!(columns_for(4), 3);
+        assert_eq!(columns_for(5), 4);
+        assert_eq!(columns_for(2), 0);
+        assert_eq!(sites_for(3), 4);
+        assert_eq!(sites_for(4), 5);
+        assert_eq!(line_x(4, 0), 275);
+        assert_eq!(line_x(4, 1), 490);
+        for sites in 3..12 {
+            let lines = 2 * columns_for(sites) + 1;
+            assert!(line_x(sites, 0) >= FIRST_CONTACT);
+            for v in 0..lines {
+                assert_eq!(line_x(sites, v) % 5, 0);
+                // the mirrored layout lies on the same grid
+                assert_eq!(sites * SITE_W - line_x(sites, v), line_x(sites, lines - 1 - v));
+            }
+        }
     }
 
     #[test]

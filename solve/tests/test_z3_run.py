@@ -3,199 +3,309 @@ import os
 import sys
 
 import pytest
+import z3
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import z3_run  # noqa: E402
 
-LIMIT = 10_000_000
-
-# three cells of one site each in a row, so the least width is 3
-ROW = """
-(declare-const W Int)
-(declare-const x0 Int)
-(declare-const x1 Int)
-(declare-const x2 Int)
-(assert (>= x0 0))
-(assert (>= x1 (+ x0 1)))
-(assert (>= x2 (+ x1 1)))
-(assert (<= (+ x2 1) W))
-"""
-
-# the same row with a free site between the first two cells, so the least width is 4
-ROW_GAP = ROW + "(assert (>= x1 (+ x0 2)))\n"
-
-# the row again with bit-vectors, bounded so that no sum wraps
-ROW_BV = """
-(declare-const W (_ BitVec 12))
-(declare-const x0 (_ BitVec 12))
-(declare-const x1 (_ BitVec 12))
-(declare-const x2 (_ BitVec 12))
-(declare-const used Bool)
-(declare-const spare Bool)
-(assert (bvule W (_ bv12 12)))
-(assert (bvule x0 (_ bv12 12)))
-(assert (bvule x1 (_ bv12 12)))
-(assert (bvule x2 (_ bv12 12)))
-(assert (bvuge x1 (bvadd x0 (_ bv1 12))))
-(assert (bvuge x2 (bvadd x1 (_ bv1 12))))
-(assert (bvule (bvadd x2 (_ bv1 12)) W))
-(assert (= used (bvuge W (_ bv3 12))))
-(assert (not spare))
-"""
-
-ROW_GAP_BV = ROW_BV + "(assert (bvuge x1 (bvadd x0 (_ bv2 12))))\n"
-
-# a row of three whose outer cells stand four sites apart, so the least width is 5
-ROW_WIDE_BV = ROW_BV + "(assert (bvuge x2 (bvadd x0 (_ bv4 12))))\n"
-
-PAIRS = [(ROW, ROW, 3), (ROW, ROW_GAP, 4), (ROW_BV, ROW_BV, 3), (ROW_BV, ROW_GAP_BV, 4), (ROW_BV, ROW_WIDE_BV, 5)]
-PAIR_NAMES = ["int", "int-gap", "bv", "bv-gap", "bv-wide"]
+RLIMIT = 10_000_000
+ROUNDS = 10
 
 
-def write(tmp_path, text, name="model.smt2"):
-    path = tmp_path / name
-    path.write_text(text)
-    return str(path)
+def row(width, cells=3):
+    """Cells of one site each in a row of `width` sites, no two on the same site."""
+    names = "abcdefgh"[:cells]
+    lines = ["(declare-const W Int)", f"(assert (= W {width}))"]
+    lines += [f"(declare-const {c}{i} Bool)" for c in names for i in range(width)]
+    for c in names:
+        sites = " ".join(f"{c}{i}" for i in range(width))
+        lines.append(f"(assert ((_ pbge 1 {' '.join(['1'] * width)}) {sites}))")
+    for i in range(width):
+        lines.append(f"(assert ((_ at-most 1) {' '.join(f'{c}{i}' for c in names)}))")
+    return "\n".join(lines) + "\n"
 
 
-# search without a bound
-def test_least_width_and_the_widths_below(tmp_path):
-    result = z3_run.solve(write(tmp_path, ROW), 1, 6, LIMIT)
-    assert result["width"] == 3
+def write_rows(tmp_path, widths, cells=3, name="row"):
+    for width in widths:
+        (tmp_path / f"{name}_{width}.smt2").write_text(row(width, cells))
+    return str(tmp_path / (name + "_{width}.smt2"))
+
+
+def write_net(tmp_path, width, points, joins, vias=(), forbidden=(), ends=None):
+    """One net with a terminal at each end, both terminals used."""
+    first, last = ends or (points[0], points[-1])
+    terminals = [["t_first", first], ["t_last", last]]
+    names = list(points) + [v for v, _, _ in vias] + [t for t, _ in terminals]
+    lines = ["(declare-const W Int)", f"(assert (= W {width}))"]
+    lines += [f"(declare-const {n} Bool)" for n in names]
+    for t, p in terminals:
+        lines += [f"(assert {t})", f"(assert (=> {t} {p}))"]
+    for v, a, b in vias:
+        lines.append(f"(assert (=> {v} (and {a} {b})))")
+    lines += [f"(assert (not {p}))" for p in forbidden]
+    (tmp_path / f"model_{width}.smt2").write_text("\n".join(lines) + "\n")
+
+    net = {
+        "net": "Y",
+        "points": list(points),
+        "joins": [list(j) for j in joins],
+        "vias": [list(v) for v in vias],
+        "terminals": terminals,
+    }
+    (tmp_path / f"graph_{width}.json").write_text(json.dumps({"nets": [net]}))
+
+
+def patterns(tmp_path):
+    return str(tmp_path / "model_{width}.smt2"), str(tmp_path / "graph_{width}.json")
+
+
+def read_net(tmp_path, width):
+    return json.loads((tmp_path / f"graph_{width}.json").read_text())["nets"][0]
+
+
+def write_line(tmp_path, width, length, forbidden=()):
+    points = [f"p{i}" for i in range(length)]
+    write_net(tmp_path, width, points, list(zip(points, points[1:])), forbidden=forbidden)
+
+
+def write_blocked(tmp_path):
+    # At 3 sites the line p0-p1-p2 has p1 blocked, so the net cannot be joined. At 4 sites
+    # a detour through q opens.
+    write_line(tmp_path, 3, 3, forbidden=["p1"])
+    joins = [("p0", "p1"), ("p1", "p2"), ("p0", "q"), ("q", "p2")]
+    write_net(tmp_path, 4, ["p0", "p1", "p2", "q"], joins, forbidden=["p1"], ends=("p0", "p2"))
+
+
+def answer(*texts):
+    s = z3.SolverFor("QF_FD")
+    s.add(z3.parse_smt2_string("".join(texts)))
+    return s.check()
+
+
+# least width
+def test_least_width_with_every_narrower_width_unsat(tmp_path):
+    # three cells on three distinct sites need 3 sites
+    result = z3_run.solve(write_rows(tmp_path, range(1, 7)), None, 1, 6, RLIMIT, ROUNDS)
+    assert result["width"] == result["values"]["W"] == 3
+    assert [t["width"] for t in result["tries"]] == [1, 2, 3]
     assert [t["answer"] for t in result["tries"]] == ["unsat", "unsat", "sat"]
-    assert result["values"]["W"] == 3
     assert result["bound"] is None and result["bound_tries"] == []
-    assert result["settings"]["solver"] == "default"
-
-
-def test_bit_vector_width(tmp_path):
-    result = z3_run.solve(write(tmp_path, ROW_BV), 1, 6, LIMIT)
-    assert result["width"] == 3
-    assert [t["answer"] for t in result["tries"]] == ["unsat", "unsat", "sat"]
-    assert result["settings"]["solver"] == "bit-blast"
-    assert result["settings"]["random_seed"] == z3_run.SEED
-    assert result["settings"]["parallel.enable"] is False
-    assert result["size"] == {"variables": 6, "assertions": 9}
-
-
-def test_values_of_every_sort(tmp_path):
-    values = z3_run.solve(write(tmp_path, ROW_BV), 1, 6, LIMIT)["values"]
-    assert values["W"] == 3
-    assert all(isinstance(values[name], int) and not isinstance(values[name], bool) for name in ("x0", "x1", "x2"))
-    assert values["used"] is True
-    assert "spare" not in values
-
-
-def test_rlimit_count_of_each_width_is_its_own(tmp_path):
-    first = z3_run.solve(write(tmp_path, ROW_BV), 3, 3, LIMIT)["tries"][0]
-    later = z3_run.solve(write(tmp_path, ROW_BV), 1, 3, LIMIT)["tries"][-1]
-    assert 0 < first["rlimit"] == later["rlimit"]
-
-
-def test_search_starting_at_the_answer(tmp_path):
-    result = z3_run.solve(write(tmp_path, ROW), 3, 3, LIMIT)
-    assert result["width"] == 3
 
 
 def test_no_width_in_range_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="no width"):
-        z3_run.solve(write(tmp_path, ROW), 1, 2, LIMIT)
+    with pytest.raises(z3_run.SolveError, match="full model: no width from 1 to 2"):
+        z3_run.solve(write_rows(tmp_path, range(1, 3)), None, 1, 2, RLIMIT, ROUNDS)
 
 
-@pytest.mark.parametrize("text", [ROW, ROW_BV], ids=["int", "bv"])
-def test_exhausted_limit_fails(tmp_path, text):
-    with pytest.raises(z3_run.SolveError, match="unknown"):
-        z3_run.solve(write(tmp_path, text), 1, 6, 1)
+# connectivity cuts
+def test_net_apart_is_joined_by_a_cut(tmp_path):
+    write_line(tmp_path, 3, 3)
+    result = z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
+    assert result["tries"][0]["rounds"] >= 2 and result["tries"][0]["cuts"] >= 1
+    assert "p1" in result["values"]
+    assert len(z3_run.pieces(read_net(tmp_path, 3), set(result["values"]))) == 1
 
 
-def test_unknown_answer_fails(tmp_path):
-    # the SAT solver takes no real arithmetic, so this model is answered unknown
-    text = ROW_BV + "(declare-const r Real)\n(assert (> (* r r) 2.0))\n"
-    with pytest.raises(z3_run.SolveError, match="unknown"):
-        z3_run.solve(write(tmp_path, text), 3, 6, LIMIT)
+def test_net_that_cannot_be_joined_makes_the_width_unsat(tmp_path):
+    write_blocked(tmp_path)
+    model, graph = patterns(tmp_path)
+
+    # without the graph, 3 sites would do
+    assert z3_run.solve(model, None, 3, 4, RLIMIT, ROUNDS)["width"] == 3
+
+    result = z3_run.solve(model, graph, 3, 4, RLIMIT, ROUNDS)
+    assert [t["answer"] for t in result["tries"]] == ["unsat", "sat"]
+    assert result["tries"][0]["cuts"] >= 1
+    assert result["width"] == 4
+    assert {"p0", "q", "p2"} <= set(result["values"]) and "p1" not in result["values"]
 
 
-def test_missing_model_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="no such model"):
-        z3_run.solve(str(tmp_path / "absent.smt2"), 1, 6, LIMIT)
+def test_net_apart_at_an_unused_via_is_joined(tmp_path):
+    # li1 and met1 at one place, both used by the net, with the mcon left out
+    write_net(tmp_path, 3, ["li", "met"], [], vias=[("mcon", "li", "met")])
+    result = z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
+    assert result["values"]["mcon"] is True
 
 
-def test_garbled_model_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError):
-        z3_run.solve(write(tmp_path, "(declare-const W Int)\n(assert (>= W"), 1, 6, LIMIT)
+def test_one_round_short_fails_and_enough_rounds_pass(tmp_path):
+    # a line of seven points needs its middle opened from both ends over more than one round
+    write_line(tmp_path, 3, 7)
+    needed = z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)["tries"][0]["rounds"]
+    assert needed >= 2
+
+    assert z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, needed)["width"] == 3
+    with pytest.raises(z3_run.SolveError, match=f"still apart after {needed - 1} rounds"):
+        z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, needed - 1)
 
 
-def test_empty_model_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="asserts nothing"):
-        z3_run.solve(write(tmp_path, ""), 1, 6, LIMIT)
+def test_cuts_read_back_with_the_model_give_the_same_answers(tmp_path):
+    write_blocked(tmp_path)
+    cuts = str(tmp_path / "cuts_{width}.smt2")
+    result = z3_run.solve(*patterns(tmp_path), 3, 4, RLIMIT, ROUNDS, cuts_pattern=cuts)
+    model = [(tmp_path / f"model_{w}.smt2").read_text() for w in (3, 4)]
+    cut = [(tmp_path / f"cuts_{w}.smt2").read_text() for w in (3, 4)]
+
+    assert answer(model[0]) == z3.sat
+    assert answer(model[0], cut[0]) == z3.unsat
+
+    chosen = "".join(f"(assert {name})" for name in result["values"] if name != "W")
+    assert answer(model[1], cut[1], chosen) == z3.sat
 
 
-def test_model_without_width_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="declares no W"):
-        z3_run.solve(write(tmp_path, "(declare-const x Int)\n(assert (> x 0))\n"), 1, 6, LIMIT)
+# resource limit
+def test_exhausted_rlimit_fails(tmp_path):
+    with pytest.raises(z3_run.SolveError, match="width 1: z3 answered unknown"):
+        z3_run.solve(write_rows(tmp_path, range(1, 7)), None, 1, 6, 1, ROUNDS)
 
 
-# search with a placement bound
-@pytest.mark.parametrize("placement, full, least", PAIRS, ids=PAIR_NAMES)
-def test_bound_then_full_search(tmp_path, placement, full, least):
-    result = z3_run.solve(write(tmp_path, full), 1, 8, LIMIT, write(tmp_path, placement, "placement.smt2"))
+def test_each_width_counts_its_own_rlimit(tmp_path):
+    model = write_rows(tmp_path, range(1, 4))
+    alone = z3_run.solve(model, None, 3, 3, RLIMIT, ROUNDS)["tries"][-1]
+    after = z3_run.solve(model, None, 1, 3, RLIMIT, ROUNDS)["tries"][-1]
+    assert 0 < alone["rlimit"] == after["rlimit"]
+
+
+def test_each_width_counts_its_own_rlimit_and_cuts(tmp_path):
+    write_blocked(tmp_path)
+    alone = z3_run.solve(*patterns(tmp_path), 4, 4, RLIMIT, ROUNDS)["tries"][-1]
+    after = z3_run.solve(*patterns(tmp_path), 3, 4, RLIMIT, ROUNDS)["tries"][-1]
+    assert alone["cuts"] >= 1
+    assert 0 < alone["rlimit"] == after["rlimit"]
+
+
+# placement bound
+def test_bound_below_the_least_width(tmp_path):
+    # the placement holds three of the four cells, so it is sat from 3 sites and the full model from 4
+    full = write_rows(tmp_path, range(1, 7), cells=4)
+    bound = write_rows(tmp_path, range(1, 7), name="bound")
+    result = z3_run.solve(full, None, 1, 6, RLIMIT, ROUNDS, bound=bound)
     assert result["bound"] == 3
-    assert [t["answer"] for t in result["bound_tries"]] == ["unsat", "unsat", "sat"]
-    assert [t["width"] for t in result["tries"]] == list(range(3, least + 1))
-    assert [t["answer"] for t in result["tries"]] == ["unsat"] * (least - 3) + ["sat"]
-    assert result["width"] == result["values"]["W"] == least
+    assert [(t["width"], t["answer"]) for t in result["bound_tries"]] == [(1, "unsat"), (2, "unsat"), (3, "sat")]
+    assert [(t["width"], t["answer"]) for t in result["tries"]] == [(3, "unsat"), (4, "sat")]
+    assert result["width"] == z3_run.solve(full, None, 1, 6, RLIMIT, ROUNDS)["width"] == 4
 
 
-@pytest.mark.parametrize("placement, full, least", PAIRS, ids=PAIR_NAMES)
-def test_bound_never_above_the_least_width(tmp_path, placement, full, least):
-    unbounded = z3_run.solve(write(tmp_path, full), 1, 8, LIMIT)
-    bounded = z3_run.solve(write(tmp_path, full), 1, 8, LIMIT, write(tmp_path, placement, "placement.smt2"))
-    assert bounded["bound"] <= unbounded["width"] == bounded["width"] == least
+def test_bound_at_the_least_width(tmp_path):
+    full = write_rows(tmp_path, range(1, 7))
+    bound = write_rows(tmp_path, range(1, 7), name="bound")
+    result = z3_run.solve(full, None, 1, 6, RLIMIT, ROUNDS, bound=bound)
+    assert result["bound"] == result["width"] == 3
+    assert [(t["width"], t["answer"]) for t in result["tries"]] == [(3, "sat")]
 
 
-def test_bound_sat_everywhere_leaves_full_unsat_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="full model: no width"):
-        z3_run.solve(write(tmp_path, ROW_GAP_BV), 1, 3, LIMIT, write(tmp_path, ROW_BV, "placement.smt2"))
+def test_bound_sat_with_full_model_unsat_everywhere_fails(tmp_path):
+    full = write_rows(tmp_path, range(1, 4), cells=4)
+    bound = write_rows(tmp_path, range(1, 4), cells=1, name="bound")
+    with pytest.raises(z3_run.SolveError, match="full model: no width from 1 to 3"):
+        z3_run.solve(full, None, 1, 3, RLIMIT, ROUNDS, bound=bound)
 
 
 def test_bound_unsat_everywhere_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="placement: no width"):
-        z3_run.solve(write(tmp_path, ROW_BV), 1, 2, LIMIT, write(tmp_path, ROW_BV, "placement.smt2"))
+    full = write_rows(tmp_path, range(1, 3))
+    bound = write_rows(tmp_path, range(1, 3), name="bound")
+    with pytest.raises(z3_run.SolveError, match="placement: no width from 1 to 2"):
+        z3_run.solve(full, None, 1, 2, RLIMIT, ROUNDS, bound=bound)
 
 
-@pytest.mark.parametrize(
-    "text, message",
-    [(None, "no such model"), ("", "asserts nothing"), ("(declare-const W (_ BitVec 12))\n(assert (bvuge W", "placement")],
-    ids=["missing", "empty", "garbled"],
-)
-def test_bad_bound_fails(tmp_path, text, message):
-    bound = str(tmp_path / "placement.smt2") if text is None else write(tmp_path, text, "placement.smt2")
+# bad inputs
+MODELS = {
+    "missing": (None, "no such model"),
+    "empty": (" \n", "the model is empty"),
+    "garbled": ("(declare-const W Int)\n(assert (= W", "model_3.smt2"),
+    "no-width": ("(declare-const a Bool)\n(assert a)\n", "declares no integer W"),
+    "boolean-width": ("(declare-const W Bool)\n(assert W)\n", "declares no integer W"),
+    "no-assertion": ("(declare-const W Int)\n", "asserts nothing"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(MODELS))
+def test_bad_model_fails(tmp_path, case):
+    text, message = MODELS[case]
+    write_line(tmp_path, 3, 3)
+    model = tmp_path / "model_3.smt2"
+    if text is None:
+        model.unlink()
+    else:
+        model.write_text(text)
     with pytest.raises(z3_run.SolveError, match=message):
-        z3_run.solve(write(tmp_path, ROW_BV), 1, 6, LIMIT, bound)
+        z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
 
 
-def test_exhausted_limit_in_bound_fails(tmp_path):
-    with pytest.raises(z3_run.SolveError, match="placement width 1: z3 answered unknown"):
-        z3_run.solve(write(tmp_path, ROW_BV), 1, 6, 1, write(tmp_path, ROW_BV, "placement.smt2"))
+GRAPHS = {
+    "missing": (None, "no such routing graph"),
+    "empty": ("", "the routing graph is empty"),
+    "garbled": ('{"nets": [{"net": "Y", ', "not a routing graph"),
+    "no-nets": ('{"net": "Y"}', "not a routing graph"),
+    "no-terminals": ('{"nets": [{"net": "Y", "points": ["p0"], "joins": [], "vias": []}]}', "not a routing graph .*terminals"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GRAPHS))
+def test_bad_graph_fails(tmp_path, case):
+    text, message = GRAPHS[case]
+    write_line(tmp_path, 3, 3)
+    graph = tmp_path / "graph_3.json"
+    if text is None:
+        graph.unlink()
+    else:
+        graph.write_text(text)
+    with pytest.raises(z3_run.SolveError, match=message):
+        z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
+
+
+def test_graph_joining_an_unlisted_point_fails(tmp_path):
+    write_line(tmp_path, 3, 3)
+    graph = tmp_path / "graph_3.json"
+    nets = json.loads(graph.read_text())
+    nets["nets"][0]["joins"].append(["p1", "x"])
+    graph.write_text(json.dumps(nets))
+    with pytest.raises(z3_run.SolveError, match="names points it does not list"):
+        z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
+
+
+def test_zero_rlimit_fails(tmp_path):
+    write_line(tmp_path, 3, 3)
+    with pytest.raises(z3_run.SolveError, match="counts above zero"):
+        z3_run.solve(*patterns(tmp_path), 3, 3, 0, ROUNDS)
 
 
 # command line
-def test_command_writes_result_and_fails_without_one(tmp_path):
-    out = tmp_path / "z3.json"
-    assert z3_run.main([write(tmp_path, ROW), "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(out)]) == 0
-    assert json.loads(out.read_text())["width"] == 3
-    missing = tmp_path / "none.json"
-    assert z3_run.main([str(tmp_path / "absent.smt2"), "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(missing)]) == 1
-    assert not missing.exists()
+def command(tmp_path, out, *extra):
+    model, graph = patterns(tmp_path)
+    limits = ["--rlimit", str(RLIMIT), "--rounds", str(ROUNDS)]
+    return z3_run.main(["--model", model, "--graph", graph, "--low", "3", "--high", "4", *limits, "--out", str(out), *extra])
 
 
-def test_command_with_bound(tmp_path):
+def test_command_writes_the_result(tmp_path):
+    write_blocked(tmp_path)
+    bound = write_rows(tmp_path, range(3, 5), name="bound")
     out = tmp_path / "z3.json"
-    model = write(tmp_path, ROW_GAP_BV)
-    bound = write(tmp_path, ROW_BV, "placement.smt2")
-    assert z3_run.main([model, "--bound", bound, "--low", "1", "--high", "6", "--rlimit", "10000000", "--out", str(out)]) == 0
+    assert command(tmp_path, out, "--bound", bound) == 0
+
     result = json.loads(out.read_text())
-    assert (result["bound"], result["width"]) == (3, 4)
-    assert [t["width"] for t in result["bound_tries"]] == [1, 2, 3]
-    assert all(set(t) == {"width", "answer", "seconds", "rlimit"} for t in result["bound_tries"] + result["tries"])
-    assert result["settings"]["rlimit"] == 10_000_000
+    assert result["width"] == 4
+    assert result["values"] == {"W": 4, "t_first": True, "t_last": True, "p0": True, "q": True, "p2": True}
+    assert result["bound"] == 3
+    assert [(t["width"], t["answer"]) for t in result["tries"]] == [(3, "unsat"), (4, "sat")]
+    assert set(result["tries"][0]) == {"width", "answer", "seconds", "rlimit", "rounds", "cuts"}
+
+    # W, four points and two terminals, and asserted W, two terminals with their points and p1 blocked
+    assert result["size"] == {"variables": 7, "assertions": 6}
+    assert result["bound_size"] == {"variables": 10, "assertions": 7}
+    assert result["seed"] == z3_run.SEED
+    assert result["settings"] == {
+        "logic": "QF_FD",
+        "parallel.enable": False,
+        "random_seed": z3_run.SEED,
+        "rlimit": RLIMIT,
+        "rounds": ROUNDS,
+    }
+
+
+def test_command_fails_without_a_result(tmp_path, capsys):
+    write_blocked(tmp_path)
+    (tmp_path / "graph_4.json").unlink()
+    out = tmp_path / "z3.json"
+    assert command(tmp_path, out) == 1
+    assert not out.exists()
+    assert "no such routing graph" in capsys.readouterr().err
