@@ -100,7 +100,7 @@ A second reading of the plan found two cases that it did not cover yet.
 Grid model
 ----------
 
-A reader of the reworked "Placement and routing model" found five faults in the grid model, recorded as G1 to G5 under "Grid model" in *Design review of the architecture*. The grid model is not in the product yet, so most of the fixes wait for it.
+A reader of the reworked "Placement and routing model" found five faults in the grid model, recorded as G1 to G5 under "Grid model" in *Design review of the architecture*. G1 and G5 belong to the proof and the CP-SAT runner, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,17 +120,17 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - The lower gate channel mirrored about y = 2.72 lies at 4.095 to 4.465 um, so the pads of the upper half block tracks 11 to 13, not 9 to 11 as the plan said.
      - serious
      - Pad blocking comes from the mirrored geometry, k to 15 - k.
-     - Not built yet: the grid model and its template test of the map (pending row yamuk-plan:model:grid).
+     - The template test ``pad_blocks_the_mirrored_tracks_above`` in src/template.rs, and signoff drc on c2_1.
    * - G3
      - Two mcons on tracks 3 and 4 leave 0.17 um against ct.2's 0.19 um, and their met1 pads 0.11 um against m1.2's 0.14 um, whatever their nets.
      - serious
      - No two cuts and their pads on neighbouring points whatever their nets, and li.6 and m1.6 area for stubs.
-     - Not built yet: the grid model and its test that refuses two same-net mcons on neighbouring tracks (pending row yamuk-plan:model:grid).
+     - ``test_two_mcons_on_neighbouring_levels_are_refused`` in solve/tests/test_model_rules.py, the stubs group of the model, and signoff drc on c2_1.
    * - G4
      - Caps of 60 s for c2_1 and 180 s for every other central cell take the whole solve stage on two cores for z3 alone.
      - serious
      - The solve stage has 12 minutes and signoff 21, split into 19 for the main run and 2 for the Magic views. c2_1 gets 30 s of z3 on one core and any central cell 90 s, as benchmark figures.
-     - The stage times that ``make`` and ``make check`` print. Not built yet: ``make bench-solve`` (pending row yamuk-plan:bench:solve).
+     - The stage times that ``make`` and ``make check`` print, and ``make bench-solve``. c2r_1 is not within its 90 s yet (pending row yamuk-plan:bench:solve_c2r_1).
    * - G5
      - Contact spacing alone may set c2_1's width, so with poly.2 dropped the objective gains nothing and drc may pass by chance.
      - serious
