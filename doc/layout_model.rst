@@ -117,4 +117,4 @@ The claimed width is the least one under this model's grid and rules: every narr
 - stubs, loops and squares of four points, which the drawing would not want;
 - access points with the router's via on a platform track.
 
-For c2_1 the model gives 5 sites, against the 4 sites of a layout drawn by a script for comparison. At 4 sites the model is unsat before the runner adds any cut. With any one of the pins, crowding, ends and spacing groups dropped, and without the runner's cuts, it is satisfiable, so the two access points of each pin, the crowding of contacts and pads, the rule that a wire ends only at a terminal, and the spacing of neighbouring lines each stand in the way. Those relaxed answers were neither checked for connectivity nor drawn.
+For c2_1 the model gives 5 sites, against the 4 sites of a layout drawn by a script for comparison. At 4 sites the model is unsat before the runner adds any cut. We searched 4 sites again with the runner's cuts and one group dropped at a time: without the pins, crowding or ends group it stays unsat, and only without the spacing group is it satisfiable. So what stands in the way of 4 sites is the grid itself: neighbouring lines are 0.215 um apart, two nets can never hold them side by side, and the fixed pitch leaves no room to spread them. The answer without the spacing group breaks li.3 and was not drawn.
