@@ -1097,3 +1097,69 @@ fn pins(smt: &mut Smt, grid: &Grid) {
         smt.assert(&format!("((_ pbge 2 {}) {})", vec!["1"; count.len()].join(" "), count.join(" ")));
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{instance, spec};
+    use std::collections::BTreeSet;
+    use std::path::Path;
+
+    fn c2_1() -> Instance {
+        let netlist = spec::build(Path::new("cells/c2_1.toml")).unwrap();
+        instance::from_netlist(&netlist).unwrap()
+    }
+
+    fn declared(model: &str) -> BTreeSet<String> {
+        model
+            .lines()
+            .filter_map(|line| line.strip_prefix("(declare-const "))
+            .map(|rest| rest.split_whitespace().next().unwrap().to_string())
+            .collect()
+    }
+
+    #[test]
+    fn model_declares_every_name_of_its_routing_graph() {
+        let inst = c2_1();
+        let names = declared(&write(&inst, 5, &Options::default()));
+        let graph = graph(&inst, 5);
+        for net in graph["nets"].as_array().unwrap() {
+            for key in ["points", "joins", "vias", "terminals"] {
+                for entry in net[key].as_array().unwrap() {
+                    let listed: Vec<&str> = match entry.as_array() {
+                        Some(items) => items.iter().map(|n| n.as_str().unwrap()).collect(),
+                        None => vec![entry.as_str().unwrap()],
+                    };
+                    for name in listed {
+                        assert!(names.contains(name), "{key}: {name} is not declared");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn each_width_fixes_its_own_w_and_grid() {
+        let inst = c2_1();
+        for sites in [4, 5] {
+            let model = write(&inst, sites, &Options::default());
+            assert!(model.contains(&format!("(assert (= W {sites}))")));
+            let columns = t::columns_for(sites);
+            assert!(declared(&model).contains(&place(0, 0, columns - 1)));
+            assert!(!declared(&model).contains(&place(0, 0, columns)));
+        }
+    }
+
+    #[test]
+    fn a_dropped_group_is_left_out_and_the_others_stay() {
+        let inst = c2_1();
+        let full = write(&inst, 5, &Options::default());
+        let relaxed = write(&inst, 5, &Options { placement_only: false, dropped: vec!["pins".into()] });
+        assert!(full.contains("; access points") && !relaxed.contains("; access points"));
+        for group in ["; cuts", "; stubs", "; partitions"] {
+            assert!(relaxed.contains(group), "{group}");
+        }
+        let cuts = write(&inst, 5, &Options { placement_only: false, dropped: vec!["cuts".into()] });
+        assert!(declared(&cuts).contains(&mcon(0, 1, 2)), "mcons are declared without the cuts group");
+    }
+}
