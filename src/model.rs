@@ -305,6 +305,39 @@ impl Grid<'_> {
     fn neighbours(&self, layer: usize, v: usize, level: usize) -> Vec<(usize, usize)> {
         neighbours(self.lines, layer, v, level)
     }
+
+    /// Every way a diffusion contact may be drawn, slot by slot: a kind with the condition
+    /// that it is drawn so, and for the power net in a pfet band its run to the middle rail.
+    fn straps(&self) -> Vec<StrapWay> {
+        let mut out = Vec::new();
+        for band in 0..4 {
+            for s in 0..self.slots {
+                for net in 0..self.nets {
+                    let strap = and(&[node(band, s, net), contact(band, s)]);
+                    for kind in t::STRAPS {
+                        let drawn = strap_kind(band, s, kind);
+                        if drawn != "false" {
+                            out.push(StrapWay { band, v: 2 * s, net, strap: strap.clone(), kind: Some((kind, drawn)) });
+                        }
+                    }
+                    if self.instance.nets[net].kind == NetKind::Power && t::band_is_p(band) {
+                        out.push(StrapWay { band, v: 2 * s, net, strap, kind: None });
+                    }
+                }
+            }
+        }
+        out
+    }
+}
+
+/// One way a diffusion contact may be drawn. Without a kind it is a supply contact's run to
+/// the middle rail.
+struct StrapWay {
+    band: usize,
+    v: usize,
+    net: usize,
+    strap: String,
+    kind: Option<(t::Strap, String)>,
 }
 
 /// Every reason that puts a net's li1 on a point: contacts and pads.
@@ -655,30 +688,22 @@ fn symmetry(smt: &mut Smt, grid: &Grid) {
 /// Contacts and pads put their net's li1 on the points they cover.
 fn terminals(smt: &mut Smt, grid: &Grid) -> Terminals {
     smt.comment("terminals");
-    let instance = grid.instance;
     let mut reasons = vec![vec![vec![Vec::new(); grid.nets]; grid.levels]; grid.lines];
-    for b in 0..4 {
-        for s in 0..grid.slots {
-            let v = 2 * s;
-            for n in 0..grid.nets {
-                let strap = and(&[node(b, s, n), contact(b, s)]);
-                for kind in t::STRAPS {
-                    let drawn = strap_kind(b, s, kind);
-                    if drawn == "false" {
-                        continue;
-                    }
-                    for l in t::strap_levels(b, kind) {
-                        reasons[v][l][n].push(and(&[strap.clone(), drawn.clone()]));
-                    }
+    for way in grid.straps() {
+        let (b, v, n) = (way.band, way.v, way.net);
+        match &way.kind {
+            Some((kind, drawn)) => {
+                for l in t::strap_levels(b, *kind) {
+                    reasons[v][l][n].push(and(&[way.strap.clone(), drawn.clone()]));
                 }
-                // a supply contact in a pfet band reaches the middle rail
-                if instance.nets[n].kind == NetKind::Power && t::band_is_p(b) {
-                    let rail = t::rail_levels(b).0;
-                    let (low, high) = if b == 1 { (3, rail) } else { (rail, 10) };
-                    for l in low..=high {
-                        if !reasons[v][l][n].contains(&strap) {
-                            reasons[v][l][n].push(strap.clone());
-                        }
+            }
+            // a supply contact in a pfet band reaches the middle rail
+            None => {
+                let rail = t::rail_levels(b).0;
+                let (low, high) = if b == 1 { (3, rail) } else { (rail, 10) };
+                for l in low..=high {
+                    if !reasons[v][l][n].contains(&way.strap) {
+                        reasons[v][l][n].push(way.strap.clone());
                     }
                 }
             }
@@ -767,40 +792,33 @@ fn spacing(smt: &mut Smt, grid: &Grid) {
 /// wider than a point, and a shifted one reaches within li.3 of the next gate line.
 fn crowding(smt: &mut Smt, grid: &Grid) {
     smt.comment("crowding");
-    let instance = grid.instance;
-    for b in 0..4 {
-        for s in 0..grid.slots {
-            let v = 2 * s;
-            for n in 0..grid.nets {
-                let strap = and(&[node(b, s, n), contact(b, s)]);
-                for kind in t::STRAPS {
-                    let drawn = strap_kind(b, s, kind);
-                    if drawn == "false" {
-                        continue;
-                    }
-                    for l in t::strap_crowded_levels(b, kind) {
-                        smt.assert(&implies(&and(&[strap.clone(), drawn.clone(), taken(0, v, l)]), &grid.at(0, v, l, n)));
-                        // a point on the gate line beside it would leave a notch unless the
-                        // slot line's point bridges them
-                        for w in [v.wrapping_sub(1), v + 1] {
-                            if w < grid.lines {
-                                smt.assert(&implies(&and(&[strap.clone(), drawn.clone(), taken(0, w, l)]), &taken(0, v, l)));
-                            }
+    for way in grid.straps() {
+        let (b, v, n, strap) = (way.band, way.v, way.net, &way.strap);
+        match &way.kind {
+            Some((kind, drawn)) => {
+                for l in t::strap_crowded_levels(b, *kind) {
+                    smt.assert(&implies(&and(&[strap.clone(), drawn.clone(), taken(0, v, l)]), &grid.at(0, v, l, n)));
+                    // a point on the gate line beside it would leave a notch unless the slot
+                    // line's point bridges them
+                    for w in [v.wrapping_sub(1), v + 1] {
+                        if w < grid.lines {
+                            smt.assert(&implies(&and(&[strap.clone(), drawn.clone(), taken(0, w, l)]), &taken(0, v, l)));
                         }
                     }
                 }
-                if instance.nets[n].kind == NetKind::Power && t::band_is_p(b) {
-                    let beyond = t::rail_levels(b).1;
-                    smt.assert(&implies(&and(&[strap.clone(), taken(0, v, beyond)]), &grid.at(0, v, beyond, n)));
-                    for w in [v.wrapping_sub(1), v + 1] {
-                        if w < grid.lines {
-                            smt.assert(&implies(&strap, &not(&taken(0, w, beyond))));
-                        }
+            }
+            None => {
+                let beyond = t::rail_levels(b).1;
+                smt.assert(&implies(&and(&[strap.clone(), taken(0, v, beyond)]), &grid.at(0, v, beyond, n)));
+                for w in [v.wrapping_sub(1), v + 1] {
+                    if w < grid.lines {
+                        smt.assert(&implies(strap, &not(&taken(0, w, beyond))));
                     }
                 }
             }
         }
     }
+
     // a pad shifted towards the next gate line comes within li.3 of that line's point on the
     // channel level, unless the slot line between bridges them
     let pitch = 2 * t::CONTACT_TO_GATE;
