@@ -101,7 +101,48 @@ The placement groups alone (placement, diffusion, contacts, breaks, poly, pads) 
 Solver
 ------
 
-The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for c2_1 and for a 14-device c2r_1 instance.
+The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for c2_1 and for a 14-device c2r_1 instance. A run at commit 75efcb6, with nothing else running on the machine, gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Answer
+     - Seconds
+     - rlimit count
+     - Rounds
+     - Cuts
+   * - c2_1
+     - 4
+     - unsat
+     - 1.45
+     - 6 264 982
+     - 1
+     - 0
+   * - c2_1
+     - 5
+     - sat
+     - 15.78
+     - 34 537 099
+     - 17
+     - 120
+   * - c2r_1
+     - 5
+     - unsat
+     - 1.53
+     - 6 745 597
+     - 1
+     - 0
+   * - c2r_1
+     - 6
+     - sat
+     - 208.67
+     - 329 711 781
+     - 31
+     - 244
+
+The whole search took 21.2 s for c2_1 and 219.4 s for c2r_1, placement bound and model writing included. Both narrowest widths are proved unsat in under 2 s, and the time goes into the rounds of cuts at the satisfiable width. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds (4.6 s in a build) to 17 rounds. On the earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
 
 What the proof covers
 ---------------------
