@@ -39,7 +39,6 @@ pub struct Rules {
     pub site: i64,
     pub first_contact: i64,
     pub contact_to_gate: i64,
-    pub half_gate_pitch: i64,
     pub break_pitch: i64,
     pub gate_over_empty: i64,
     pub pad_half_w: i64,
@@ -50,11 +49,6 @@ pub struct Rules {
     pub li_space: i64,
     pub gate_half_l: i64,
     pub edge_li: i64,
-    /// The router's met1 at an access point keeps m1.2 from an mcon pad this far away, and from
-    /// a met1 wire `access_wire` away.
-    pub access_clear: i64,
-    pub access_wire: i64,
-    pub platform_x0: i64,
     /// Two mcons two grid lines apart on close levels keep m1.2 between their pads.
     pub mcon_pitch: i64,
     /// Two levels closer than this put mcons or their pads within ct.2 or m1.2.
@@ -181,7 +175,6 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
             site: t::units(t::SITE_W),
             first_contact: t::units(t::FIRST_CONTACT),
             contact_to_gate: t::units(t::CONTACT_TO_GATE),
-            half_gate_pitch: t::units(t::GATE_TO_GATE / 2),
             break_pitch: t::units(t::BREAK),
             // a gate line over an empty band keeps poly.4 from the diffusion ends beside it
             gate_over_empty: t::units(t::CONTACT_TO_DIFF_EDGE + t::POLY_DIFF_SPACE + t::GATE_L / 2),
@@ -193,10 +186,6 @@ pub fn from_netlist(netlist: &Netlist) -> Result<Instance, String> {
             li_space: t::units(t::LI_SPACE),
             gate_half_l: t::units(t::GATE_L / 2),
             edge_li: t::units(t::LI_SPACE / 2),
-            // a via's met1 (0.32 wide) keeps m1.2 from a neighbour's mcon pad (0.29 wide)
-            access_clear: t::units(t::M1_VIA_ENC2 + t::VIA / 2 + t::M1_SPACE + t::MCON / 2 + t::M1_MCON_ENC2),
-            access_wire: t::units(t::M1_VIA_ENC2 + t::VIA / 2 + t::M1_SPACE + t::M1_W / 2),
-            platform_x0: t::units(t::platform_x(0)),
             mcon_pitch: t::units(t::MCON + 2 * t::M1_MCON_ENC2 + t::M1_SPACE),
             mcon_close: t::units(t::MCON + 2 * t::M1_MCON_ENC + t::M1_SPACE),
             met1_stub: t::units(met1_stub_nm()),

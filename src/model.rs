@@ -276,7 +276,36 @@ struct Grid<'a> {
     routed: Vec<usize>,
 }
 
-impl Grid<'_> {
+impl<'a> Grid<'a> {
+    fn new(instance: &'a Instance, sites: i64) -> Grid<'a> {
+        let columns = t::columns_for(sites);
+        Grid {
+            instance,
+            sites,
+            columns,
+            slots: columns + 1,
+            lines: 2 * columns + 1,
+            levels: t::LEVELS.len(),
+            nets: instance.nets.len(),
+            routed: instance.signal_nets(),
+        }
+    }
+
+    /// Every grid point as (layer, line, level), line by line and level by level.
+    fn points(&self) -> Vec<(usize, usize, usize)> {
+        let mut out = Vec::new();
+        for v in 0..self.lines {
+            for l in 0..self.levels {
+                for layer in 0..2 {
+                    if has_point(layer, v, l) {
+                        out.push((layer, v, l));
+                    }
+                }
+            }
+        }
+        out
+    }
+
     fn in_band(&self, band: usize) -> Vec<usize> {
         (0..self.instance.devices.len()).filter(|&i| self.instance.bands(i).contains(&band)).collect()
     }
@@ -348,17 +377,7 @@ struct Terminals {
 /// The model of `instance` in a cell of `sites` sites.
 pub fn write(instance: &Instance, sites: i64, options: &Options) -> String {
     let mut smt = Smt { decls: String::new(), text: String::new() };
-    let columns = t::columns_for(sites);
-    let grid = Grid {
-        instance,
-        sites,
-        columns,
-        slots: columns + 1,
-        lines: 2 * columns + 1,
-        levels: t::LEVELS.len(),
-        nets: instance.nets.len(),
-        routed: instance.signal_nets(),
-    };
+    let grid = Grid::new(instance, sites);
 
     width(&mut smt, &grid);
     placement(&mut smt, &grid);
@@ -723,35 +742,28 @@ fn terminals(smt: &mut Smt, grid: &Grid) -> Terminals {
 /// One net a point; supplies only where their contacts are.
 fn occupancy(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
     smt.comment("occupancy");
-    for v in 0..grid.lines {
-        for l in 0..grid.levels {
-            for layer in 0..2 {
-                if !has_point(layer, v, l) {
-                    continue;
-                }
-                let here: Vec<String> = (0..grid.nets).map(|n| grid.at(layer, v, l, n)).collect();
-                for n in 0..grid.nets {
-                    if here[n] == "false" {
-                        continue;
-                    }
-                    smt.boolean(&here[n]);
-                    let reasons = &terminals.reasons[v][l][n];
-                    if layer == 1 {
-                        continue;
-                    }
-                    if grid.signal(n) {
-                        smt.define(&terminal(v, l, n), &or(reasons));
-                        smt.assert(&implies(&terminal(v, l, n), &here[n]));
-                    } else {
-                        smt.assert(&format!("(= {} {})", here[n], or(reasons)));
-                    }
-                }
-                if let Some(e) = at_most_one(&here) {
-                    smt.assert(&e);
-                }
-                smt.define(&taken(layer, v, l), &or(&here));
+    for (layer, v, l) in grid.points() {
+        let here: Vec<String> = (0..grid.nets).map(|n| grid.at(layer, v, l, n)).collect();
+        for n in 0..grid.nets {
+            if here[n] == "false" {
+                continue;
+            }
+            smt.boolean(&here[n]);
+            let reasons = &terminals.reasons[v][l][n];
+            if layer == 1 {
+                continue;
+            }
+            if grid.signal(n) {
+                smt.define(&terminal(v, l, n), &or(reasons));
+                smt.assert(&implies(&terminal(v, l, n), &here[n]));
+            } else {
+                smt.assert(&format!("(= {} {})", here[n], or(reasons)));
             }
         }
+        if let Some(e) = at_most_one(&here) {
+            smt.assert(&e);
+        }
+        smt.define(&taken(layer, v, l), &or(&here));
     }
 
     // an mcon joins li1 and met1 of its net on a slot line
@@ -867,36 +879,29 @@ fn cuts(smt: &mut Smt, grid: &Grid) {
 /// net, so that no piece falls under li.6 or m1.6.
 fn stubs(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
     smt.comment("stubs");
-    for v in 0..grid.lines {
-        for l in 0..grid.levels {
-            for layer in 0..2 {
-                if !has_point(layer, v, l) {
-                    continue;
+    for (layer, v, l) in grid.points() {
+        for &n in &grid.routed {
+            let mut held: Vec<String> = if layer == 0 {
+                grid.neighbours(layer, v, l).iter().map(|&(w, m)| point(layer, w, m, n)).collect()
+            } else {
+                level_neighbours(1, l).iter().map(|&m| point(1, v, m, n)).collect()
+            };
+            if layer == 0 {
+                held.extend(terminals.reasons[v][l][n].iter().cloned());
+            } else {
+                // two met1 points side by side meet m1.6 only from a distance
+                let left = if v >= 1 { point(1, v - 1, l, n) } else { "false".into() };
+                let right = if v + 1 < grid.lines { point(1, v + 1, l, n) } else { "false".into() };
+                held.push(and(&[left.clone(), right.clone()]));
+                let stub = grid.instance.rules.met1_stub;
+                if v >= 1 && t::units(grid.x(v) - grid.x(v - 1)) >= stub {
+                    held.push(left);
                 }
-                for &n in &grid.routed {
-                    let mut held: Vec<String> = if layer == 0 {
-                        grid.neighbours(layer, v, l).iter().map(|&(w, m)| point(layer, w, m, n)).collect()
-                    } else {
-                        level_neighbours(1, l).iter().map(|&m| point(1, v, m, n)).collect()
-                    };
-                    if layer == 0 {
-                        held.extend(terminals.reasons[v][l][n].iter().cloned());
-                    } else {
-                        // two met1 points side by side meet m1.6 only from a distance
-                        let left = if v >= 1 { point(1, v - 1, l, n) } else { "false".into() };
-                        let right = if v + 1 < grid.lines { point(1, v + 1, l, n) } else { "false".into() };
-                        held.push(and(&[left.clone(), right.clone()]));
-                        let stub = grid.instance.rules.met1_stub;
-                        if v >= 1 && t::units(grid.x(v) - grid.x(v - 1)) >= stub {
-                            held.push(left);
-                        }
-                        if v + 1 < grid.lines && t::units(grid.x(v + 1) - grid.x(v)) >= stub {
-                            held.push(right);
-                        }
-                    }
-                    smt.assert(&implies(&point(layer, v, l, n), &or(&held)));
+                if v + 1 < grid.lines && t::units(grid.x(v + 1) - grid.x(v)) >= stub {
+                    held.push(right);
                 }
             }
+            smt.assert(&implies(&point(layer, v, l, n), &or(&held)));
         }
     }
 }
@@ -905,76 +910,63 @@ fn stubs(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
 /// two neighbours of its net and no square of four. This keeps stray loops and stubs out.
 fn ends(smt: &mut Smt, grid: &Grid) {
     smt.comment("ends");
-    for v in 0..grid.lines {
-        for l in 0..grid.levels {
-            for layer in 0..2 {
-                if !has_point(layer, v, l) {
-                    continue;
+    for (layer, v, l) in grid.points() {
+        for &n in &grid.routed {
+            let mut next: Vec<String> =
+                grid.neighbours(layer, v, l).iter().map(|&(w, m)| point(layer, w, m, n)).collect();
+            next.push(grid.via(v, l, n));
+            let mut pairs = Vec::new();
+            for i in 0..next.len() {
+                for j in i + 1..next.len() {
+                    pairs.push(and(&[next[i].clone(), next[j].clone()]));
                 }
-                for &n in &grid.routed {
-                    let mut next: Vec<String> =
-                        grid.neighbours(layer, v, l).iter().map(|&(w, m)| point(layer, w, m, n)).collect();
-                    next.push(grid.via(v, l, n));
-                    let mut pairs = Vec::new();
-                    for i in 0..next.len() {
-                        for j in i + 1..next.len() {
-                            pairs.push(and(&[next[i].clone(), next[j].clone()]));
-                        }
-                    }
-                    if layer == 0 {
-                        pairs.push(terminal(v, l, n));
-                        if grid.instance.nets[n].pin && t::ACCESS_LEVELS.contains(&l) {
-                            pairs.extend(next.iter().cloned());
-                        }
-                    }
-                    smt.assert(&implies(&point(layer, v, l, n), &or(&pairs)));
+            }
+            if layer == 0 {
+                pairs.push(terminal(v, l, n));
+                if grid.instance.nets[n].pin && t::ACCESS_LEVELS.contains(&l) {
+                    pairs.extend(next.iter().cloned());
+                }
+            }
+            smt.assert(&implies(&point(layer, v, l, n), &or(&pairs)));
 
-                    let step = 1;
-                    if has_point(layer, v, l) && v + step < grid.lines {
-                        for m in level_neighbours(layer, l) {
-                            if m < l {
-                                continue;
-                            }
-                            let square = [(v, l), (v + step, l), (v, m), (v + step, m)];
-                            let mut open: Vec<String> = square.iter().map(|&(w, k)| not(&point(layer, w, k, n))).collect();
-                            if layer == 0 {
-                                open.extend(square.iter().map(|&(w, k)| terminal(w, k, n)));
-                            }
-                            smt.assert(&or(&open));
-                        }
+            let step = 1;
+            if has_point(layer, v, l) && v + step < grid.lines {
+                for m in level_neighbours(layer, l) {
+                    if m < l {
+                        continue;
                     }
+                    let square = [(v, l), (v + step, l), (v, m), (v + step, m)];
+                    let mut open: Vec<String> = square.iter().map(|&(w, k)| not(&point(layer, w, k, n))).collect();
+                    if layer == 0 {
+                        open.extend(square.iter().map(|&(w, k)| terminal(w, k, n)));
+                    }
+                    smt.assert(&or(&open));
                 }
             }
         }
     }
 }
 
-/// A set of grid points, and the points next to it outside it.
-struct Region {
-    inside: Vec<(usize, usize, usize)>,
-    boundary: Vec<(usize, usize, usize)>,
-}
-
-fn region(grid: &Grid, n: usize, within: &dyn Fn(usize, usize, usize) -> bool) -> Region {
-    let mut inside = Vec::new();
-    let mut boundary = std::collections::BTreeSet::new();
+/// The points next to a region of the grid and outside it, on the net's own neighbours and
+/// through its mcons.
+fn boundary(grid: &Grid, n: usize, within: &dyn Fn(usize, usize, usize) -> bool) -> Vec<(usize, usize, usize)> {
+    let mut out = std::collections::BTreeSet::new();
     for layer in 0..2 {
         for v in 0..grid.lines {
             for l in 0..grid.levels {
                 if !has_point(layer, v, l) || !within(layer, v, l) {
                     continue;
                 }
-                inside.push((layer, v, l));
                 let mut next: Vec<(usize, usize, usize)> =
                     grid.neighbours(layer, v, l).into_iter().map(|(w, m)| (layer, w, m)).collect();
                 if grid.via(v, l, n) != "false" {
                     next.push((1 - layer, v, l));
                 }
-                boundary.extend(next.into_iter().filter(|&(a, w, m)| !within(a, w, m)));
+                out.extend(next.into_iter().filter(|&(a, w, m)| !within(a, w, m)));
             }
         }
     }
-    Region { inside, boundary: boundary.into_iter().collect() }
+    out.into_iter().collect()
 }
 
 /// A net with terminals on both sides of a region uses a point next to it. The regions are
@@ -1000,7 +992,7 @@ fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
     }
     for &n in &grid.routed {
         for (index, within) in shapes.iter().enumerate() {
-            let region = region(grid, n, within.as_ref());
+            let boundary = boundary(grid, n, within.as_ref());
             let mut inner = Vec::new();
             let mut outer = Vec::new();
             for v in 0..grid.lines {
@@ -1008,7 +1000,7 @@ fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
                     if terminals.reasons[v][l][n].is_empty() {
                         continue;
                     }
-                    if region.inside.contains(&(0, v, l)) { inner.push(terminal(v, l, n)) } else { outer.push(terminal(v, l, n)) }
+                    if within(0, v, l) { inner.push(terminal(v, l, n)) } else { outer.push(terminal(v, l, n)) }
                 }
             }
             if inner.is_empty() || outer.is_empty() {
@@ -1024,7 +1016,7 @@ fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
                 smt.assert(&implies(term, &b));
             }
             let mut cut = vec![not(&a), not(&b)];
-            cut.extend(region.boundary.iter().map(|&(layer, v, l)| point(layer, v, l, n)));
+            cut.extend(boundary.iter().map(|&(layer, v, l)| point(layer, v, l, n)));
             smt.assert(&or(&cut));
         }
     }
@@ -1034,17 +1026,16 @@ fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
 /// pairs that are drawn joined when both are of the net, the mcons that join the two layers and
 /// the terminals.
 pub fn graph(instance: &Instance, sites: i64) -> serde_json::Value {
-    let columns = t::columns_for(sites);
-    let lines = 2 * columns + 1;
+    let grid = Grid::new(instance, sites);
     let mut nets = Vec::new();
-    for n in instance.signal_nets() {
+    for &n in &grid.routed {
         let mut points = Vec::new();
         let mut joins = Vec::new();
         let mut vias = Vec::new();
         let mut ends = Vec::new();
         for layer in 0..2 {
-            for v in 0..lines {
-                for l in 0..t::LEVELS.len() {
+            for v in 0..grid.lines {
+                for l in 0..grid.levels {
                     if !has_point(layer, v, l) {
                         continue;
                     }
@@ -1052,17 +1043,16 @@ pub fn graph(instance: &Instance, sites: i64) -> serde_json::Value {
                     if layer == 0 {
                         ends.push(serde_json::json!([terminal(v, l, n), point(0, v, l, n)]));
                     }
-                    for (w, m) in neighbours(lines, layer, v, l) {
+                    for (w, m) in grid.neighbours(layer, v, l) {
                         if (w, m) > (v, l) {
                             joins.push(serde_json::json!([point(layer, v, l, n), point(layer, w, m, n)]));
                         }
                     }
+                    let via = grid.via(v, l, n);
+                    if layer == 0 && via != "false" {
+                        vias.push(serde_json::json!([via, point(0, v, l, n), point(1, v, l, n)]));
+                    }
                 }
-            }
-        }
-        for v in (0..lines).step_by(2) {
-            for &l in &t::MET1_LEVELS {
-                vias.push(serde_json::json!([mcon(v, l, n), point(0, v, l, n), point(1, v, l, n)]));
             }
         }
         nets.push(serde_json::json!({
