@@ -207,48 +207,35 @@ def test_bound_unsat_everywhere_fails(tmp_path):
         z3_run.solve(full, None, 1, 2, RLIMIT, ROUNDS, bound=bound)
 
 
-# bad inputs
-MODELS = {
-    "missing": (None, "no such model"),
-    "empty": (" \n", "the model is empty"),
-    "garbled": ("(declare-const W Int)\n(assert (= W", "model_3.smt2"),
-    "no-width": ("(declare-const a Bool)\n(assert a)\n", "declares no integer W"),
-    "boolean-width": ("(declare-const W Bool)\n(assert W)\n", "declares no integer W"),
-    "no-assertion": ("(declare-const W Int)\n", "asserts nothing"),
+# bad inputs, as (file, text, message); a text of None removes the file
+BAD_INPUTS = {
+    "model-missing": ("model_3.smt2", None, "no such model"),
+    "model-empty": ("model_3.smt2", " \n", "the model is empty"),
+    "model-garbled": ("model_3.smt2", "(declare-const W Int)\n(assert (= W", "model_3.smt2"),
+    "model-no-width": ("model_3.smt2", "(declare-const a Bool)\n(assert a)\n", "declares no integer W"),
+    "model-boolean-width": ("model_3.smt2", "(declare-const W Bool)\n(assert W)\n", "declares no integer W"),
+    "model-no-assertion": ("model_3.smt2", "(declare-const W Int)\n", "asserts nothing"),
+    "graph-missing": ("graph_3.json", None, "no such routing graph"),
+    "graph-empty": ("graph_3.json", "", "the routing graph is empty"),
+    "graph-garbled": ("graph_3.json", '{"nets": [{"net": "Y", ', "not a routing graph"),
+    "graph-no-nets": ("graph_3.json", '{"net": "Y"}', "not a routing graph"),
+    "graph-no-terminals": (
+        "graph_3.json",
+        '{"nets": [{"net": "Y", "points": ["p0"], "joins": [], "vias": []}]}',
+        "not a routing graph .*terminals",
+    ),
 }
 
 
-@pytest.mark.parametrize("case", sorted(MODELS))
-def test_bad_model_fails(tmp_path, case):
-    text, message = MODELS[case]
+@pytest.mark.parametrize("case", sorted(BAD_INPUTS))
+def test_bad_input_fails(tmp_path, case):
+    name, text, message = BAD_INPUTS[case]
     write_line(tmp_path, 3, 3)
-    model = tmp_path / "model_3.smt2"
+    path = tmp_path / name
     if text is None:
-        model.unlink()
+        path.unlink()
     else:
-        model.write_text(text)
-    with pytest.raises(z3_run.SolveError, match=message):
-        z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
-
-
-GRAPHS = {
-    "missing": (None, "no such routing graph"),
-    "empty": ("", "the routing graph is empty"),
-    "garbled": ('{"nets": [{"net": "Y", ', "not a routing graph"),
-    "no-nets": ('{"net": "Y"}', "not a routing graph"),
-    "no-terminals": ('{"nets": [{"net": "Y", "points": ["p0"], "joins": [], "vias": []}]}', "not a routing graph .*terminals"),
-}
-
-
-@pytest.mark.parametrize("case", sorted(GRAPHS))
-def test_bad_graph_fails(tmp_path, case):
-    text, message = GRAPHS[case]
-    write_line(tmp_path, 3, 3)
-    graph = tmp_path / "graph_3.json"
-    if text is None:
-        graph.unlink()
-    else:
-        graph.write_text(text)
+        path.write_text(text)
     with pytest.raises(z3_run.SolveError, match=message):
         z3_run.solve(*patterns(tmp_path), 3, 3, RLIMIT, ROUNDS)
 
