@@ -57,17 +57,13 @@ fn dispatch(args: &[String]) -> Result<(), String> {
             let options = model_options(rest)?;
             let width = option(rest, "--width")?.ok_or(USAGE)?;
             let width = width.parse::<i64>().ok().filter(|w| *w >= 1).ok_or(format!("--width {width} is not a count of sites"))?;
-            let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
-            let inst = instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))?;
-            write_text(Path::new(&out), &model::write(&inst, width, &options))
+            write_text(Path::new(&out), &model::write(&load_instance(spec_path)?, width, &options))
         }
         "models" => {
             let spec_path = rest.first().filter(|a| !a.starts_with("--")).ok_or(USAGE)?;
             let out = PathBuf::from(option(rest, "--out")?.ok_or(USAGE)?);
             let options = model_options(rest)?;
-            let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
-            let inst = instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))?;
-            write_text(&out.join("instance.json"), &serde_json::to_string_pretty(&inst).map_err(|e| e.to_string())?)?;
+            let inst = load_instance(spec_path)?;
             write_models(&inst, &out, &options)?;
             println!("{} {}", inst.min_sites, inst.max_sites);
             Ok(())
@@ -100,8 +96,15 @@ fn model_options(rest: &[String]) -> Result<model::Options, String> {
     Ok(model::Options { placement_only: rest.iter().any(|a| a == "--placement"), dropped })
 }
 
-/// The model, its placement part and the routing graph at every width the instance allows.
+fn load_instance(spec_path: &str) -> Result<instance::Instance, String> {
+    let netlist = spec::build(Path::new(spec_path)).map_err(|e| e.to_string())?;
+    instance::from_netlist(&netlist).map_err(|e| format!("{spec_path}: {e}"))
+}
+
+/// The instance, and the model, its placement part and the routing graph at every width the
+/// instance allows.
 fn write_models(inst: &instance::Instance, dir: &Path, options: &model::Options) -> Result<(), String> {
+    write_text(&dir.join("instance.json"), &serde_json::to_string_pretty(inst).map_err(|e| e.to_string())?)?;
     let bound = model::Options { placement_only: true, dropped: options.dropped.clone() };
     for width in inst.min_sites..=inst.max_sites {
         write_text(&dir.join(format!("model_{width}.smt2")), &model::write(inst, width, options))?;
@@ -134,9 +137,7 @@ fn build(spec_path: &Path, out: &Path, rlimit: u64, solve: bool) -> Result<(), S
 
     let solve_dir = out.join("solve").join(&name);
     let inst = instance::from_netlist(&netlist).map_err(|e| format!("{}: {e}", spec_path.display()))?;
-    let instance_path = solve_dir.join("instance.json");
     let result_path = solve_dir.join("z3.json");
-    write_text(&instance_path, &serde_json::to_string_pretty(&inst).map_err(|e| e.to_string())?)?;
     write_models(&inst, &solve_dir, &model::Options::default())?;
 
     if solve {
