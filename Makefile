@@ -1,6 +1,6 @@
 # Yamuk cell library
 
-CELLS := c2_1
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 PYTHON3 ?= python3.11
 CARGO ?= cargo
@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library redraw check tests cargo-test python-test rails bench-solve FORCE
+.PHONY: all setup library redraw check tests cargo-test python-test rails block bench-solve FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -21,6 +21,7 @@ all:
 
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
+	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
 	@$(STAGE) "signoff run" 19 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
 	cat signoff/pending; exit $$status
@@ -58,16 +59,17 @@ cargo-test:
 	$(CARGO) test --release --locked
 
 python-test: .venv/.installed
-	@if find solve/tests -name 'test_*.py' 2>/dev/null | grep -q .; then \
-		$(PYTHON) -m pytest -q solve/tests; \
-	else \
-		echo "solve/tests holds no Python tests yet"; \
-	fi
+	$(PYTHON) -m pytest -q solve/tests block/tests
 
 rails: $(CELLS:%=rails-%)
 
 rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
 	$(YAMUK) rails $^ yamuk__$*
+
+# the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1
+block: library $(SITE_LEF)
+	$(YAMUK) block $(CELLS:%=cells/%.toml) --lef-dir build/lef --out build/block
+	$(PYTHON) block/run.py --out build/block --cores $(JOBS)
 
 # z3 search figures for c2_1 and c2r_1
 bench-solve: $(YAMUK) .venv/.installed

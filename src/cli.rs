@@ -1,6 +1,6 @@
 //! The yamuk command line.
 
-use crate::{cdl, gds, instance, lef, mag, model, rails, realise, spec, util};
+use crate::{block, cdl, gds, instance, lef, liberty, mag, model, rails, realise, spec, util};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -13,7 +13,9 @@ const USAGE: &str = "usage:
                                                    instance, models, placement parts and routing graphs
                                                    at every width searched; prints the width range
   yamuk site --out FILE                            the yamuk_double site LEF
-  yamuk rails GDS LEF CELL                         the rail test of a built cell";
+  yamuk rails GDS LEF CELL                         the rail test of a built cell
+  yamuk block CELL.toml... --lef-dir DIR --out DIR the routed block's netlist, flow hooks and
+                                                   provisional Liberty, from every spec and its LEF";
 
 /// z3's resource limit for one width, a count, so that every machine gives the same answer.
 pub const DEFAULT_RLIMIT: u64 = 4_000_000_000;
@@ -81,8 +83,53 @@ fn dispatch(args: &[String]) -> Result<(), String> {
             println!("{report}");
             Ok(())
         }
+        "block" => {
+            let specs: Vec<&String> = rest.iter().take_while(|a| !a.starts_with("--")).collect();
+            let lef_dir = PathBuf::from(option(rest, "--lef-dir")?.ok_or(USAGE)?);
+            let out = PathBuf::from(option(rest, "--out")?.ok_or(USAGE)?);
+            if specs.is_empty() {
+                return Err(USAGE.into());
+            }
+            write_block(&specs, &lef_dir, &out)
+        }
         _ => Err(USAGE.into()),
     }
+}
+
+fn write_block(specs: &[&String], lef_dir: &Path, out: &Path) -> Result<(), String> {
+    let mut cells = Vec::new();
+    let mut views = Vec::new();
+    for path in specs {
+        let spec = spec::load(Path::new(path.as_str())).map_err(|e| e.to_string())?;
+        spec::check(&spec).map_err(|e| e.to_string())?;
+        let lef_path = lef_dir.join(format!("{}.lef", spec.cell_name()));
+        let view = liberty::cell_view(&spec, &lef_path)?;
+        let width_nm = view.width_nm;
+        if width_nm % crate::template::SITE_W != 0 || view.height_nm != crate::template::CELL_H {
+            return Err(format!("{}: {} by {} nm is not a double-height cell of whole sites", lef_path.display(), width_nm, view.height_nm));
+        }
+        cells.push(block::Cell {
+            name: spec.cell_name(),
+            inputs: spec.inputs.clone(),
+            outputs: spec.outputs.clone(),
+            sites: width_nm / crate::template::SITE_W,
+        });
+        views.push(view);
+    }
+    views.sort_by(|a, b| a.name.cmp(&b.name));
+    let plan = block::plan(cells)?;
+    for (name, text) in [
+        (format!("{}.v", block::DESIGN), plan.netlist()),
+        ("pre_floorplan.tcl".to_string(), plan.pre_floorplan()),
+        ("post_floorplan.tcl".to_string(), plan.post_floorplan()),
+        ("cells.mk".to_string(), plan.make_fragment()),
+        ("plan.txt".to_string(), plan.summary()),
+        ("yamuk_provisional.lib".to_string(), liberty::library_text(&views)?),
+    ] {
+        write_text(&out.join(name), &text)?;
+    }
+    print!("{}", plan.summary());
+    Ok(())
 }
 
 fn model_options(rest: &[String]) -> Result<model::Options, String> {

@@ -1,11 +1,13 @@
 //! Yamuk: a generator of double-height asynchronous handshake cells for SKY130.
 
+pub mod block;
 pub mod cdl;
 pub mod cli;
 pub mod gds;
 pub mod instance;
 pub mod layout;
 pub mod lef;
+pub mod liberty;
 pub mod mag;
 pub mod model;
 pub mod netlist;
