@@ -19,7 +19,7 @@ DESIGN = "yamuk_cells"
 FINAL = ("6_final.odb", "6_final.gds")
 
 NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)\.")
-ITERATION = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) \w+ iteration\.")
+ITERATION = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [\w ]+ iteration\.")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 INSTANCE = re.compile(r"^(\S+) (\S+) (R0|R90|R180|R270|MX|MY|MXR90|MYR90) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
 

@@ -19,6 +19,10 @@ ROUTE_LOG = """[INFO DRT-0194] Start detail routing.
 [INFO DRT-0195] Start 1st optimization iteration.
 [INFO DRT-0199]   Number of violations = 3.
 [INFO DRT-0195] Start 2nd optimization iteration.
+    Completing 20% with 1 violations.
+[INFO DRT-0199]   Number of violations = 1.
+[INFO DRT-0195] Start 3rd guides tiles iteration.
+    Completing 100% with 0 violations.
 [INFO DRT-0199]   Number of violations = 0.
 [INFO DRT-0198] Complete detail routing.
 """
@@ -33,12 +37,12 @@ def test_pins_without_access_in_log_order():
 
 
 def test_violations_after_each_iteration():
-    assert run.route_iterations(ROUTE_LOG) == [(0, 12), (1, 3), (2, 0)]
+    assert run.route_iterations(ROUTE_LOG) == [(0, 12), (1, 3), (2, 1), (3, 0)]
 
 
 def test_iteration_without_a_count_fails():
     cut = ROUTE_LOG.replace("[INFO DRT-0199]   Number of violations = 0.\n", "")
-    with pytest.raises(run.FlowError, match="iteration 2"):
+    with pytest.raises(run.FlowError, match="iteration 3"):
         run.route_iterations(cut)
     stray = "[INFO DRT-0199]   Number of violations = 4.\n" + ROUTE_LOG
     with pytest.raises(run.FlowError, match="outside an iteration"):
