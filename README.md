@@ -15,7 +15,25 @@ make         # builds the default library into build/
 make check   # runs the tests and sign-off
 ```
 
-`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell named in CELLS in the Makefile. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. `make check` runs cargo test, the Python tests in solve/tests, the rail test of every built cell and `signoff run signoff/yamuk.toml`, which judges the GDS. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for c2_1 and for a 14-device c2r_1 instance.
+`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell that has a spec in cells/. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. `make check` runs cargo test, the Python tests in solve/tests and block/tests, the rail test of every built cell, the routed block (`make block`, below) and `signoff run signoff/yamuk.toml`, which judges the GDS and the block. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for c2_1 and for a 14-device c2r_1 instance.
+
+### Routed block
+
+`make block` places and routes a block of the whole library with OpenROAD-flow-scripts on sky130hd, so that every cell is judged by the router as our users' flows will judge it. `yamuk block` writes the block from cells/ and the built LEFs into build/block: its netlist, the floorplan hooks, the core size and a provisional Liberty (area, pins, statetable and input capacitance from the drawn gate area, no timing). That Liberty exists only for the block and is never the library's. block/cells/config.mk holds the rest of the flow's settings, and block/run.py runs the flow in build/block/flow.
+
+Every cell is placed by the floorplan hook in R0, MY, MX and R180, each time with sky130_fd_sc_hd__inv_1 on its left and sky130_fd_sc_hd__nand2_1 on its right in both rows, at fixed origins and FIRM. Around them the flow places a Muller pipeline of 16 c2_1 with a kit inverter on each acknowledge. The hook connects the supplies before it puts set_dont_touch on every yamuk instance and every fixed kit cell. The core is at least 63 sites by 11 rows, which the power grid needs, and grows by double rows as cells are added. When the router stops at pin access, block/run.py prints the pins that have no access point and leaves no final ODB or GDS, so signoff's routed check fails and the row yamuk:routed on signoff/pending gives the reason.
+
+The run of .ci/run on a clean clone of main at ed24e3e (eight cores) gave these figures. The block stage took 0:55 against its budget of 6 minutes.
+
+| figure | value |
+|---|---|
+| core | 63 by 11 sites, 28.98 by 29.92 um |
+| yamuk__c2_1 | 20: 5 in R0, 4 in MY, 7 in MX, 4 in R180 (the 4 fixed ones between inv_1 and nand2_1) |
+| sky130_fd_sc_hd__inv_1 | 24 |
+| sky130_fd_sc_hd__nand2_1 | 8 |
+| sky130_fd_sc_hd__tapvpwrvgnd_1 | 13 |
+| buffer added by the flow | 1 sky130_fd_sc_hd__clkdlybuf4s50_1 |
+| pin access | stopped: no access point on B of the 4 fixed yamuk__c2_1 |
 
 The document *Layout views* in doc/ describes the three views and the known differences between the GDS and the Magic view.
 
@@ -27,6 +45,7 @@ The document *Layout views* in doc/ describes the three views and the known diff
 | Python 3.11 with venv | z3-solver and pytest, pinned in solve/requirements.txt |
 | SKY130 PDK | in $PDK_ROOT |
 | Magic, Netgen, KLayout | run by signoff for DRC, extraction and LVS |
+| OpenROAD-flow-scripts | in $FLOW_HOME, for the routed block |
 | signoff | the sign-off command |
 
 ## Sign-off
