@@ -188,8 +188,9 @@ pub fn mcon(v: usize, level: usize, net: usize) -> String {
 pub fn terminal(v: usize, level: usize, net: usize) -> String {
     format!("tm_{v}_{level}_{net}")
 }
-pub fn access(net: usize, v: usize, level: usize) -> String {
-    format!("ap_{net}_{v}_{level}")
+/// An access point of a pin's net on platform track k at a level.
+pub fn access(net: usize, k: usize, level: usize) -> String {
+    format!("ap_{net}_{k}_{level}")
 }
 fn taken(layer: usize, v: usize, level: usize) -> String {
     format!("tk{layer}_{v}_{level}")
@@ -1066,41 +1067,92 @@ pub fn graph(instance: &Instance, sites: i64) -> serde_json::Value {
     serde_json::json!({ "cell": instance.cell, "width": sites, "nets": nets })
 }
 
-/// Every pin has two access points: li1 points of its net on a free kit track, where the
-/// router's mcon and its met1 pad fit clear of other nets' met1 and mcons. From there the
-/// router runs met1 along the track.
+/// How a pin's li1 covers the router's mcon on platform track x: a point of the net on a line
+/// at x, two joined points on the lines either side of x, or a stub drawn out from the first or
+/// last line to x, where no other li1 of the cell lies.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Cover {
+    Line(usize),
+    Pair(usize, usize),
+    Stub(usize),
+}
+
+impl Cover {
+    pub fn lines(&self) -> Vec<usize> {
+        match *self {
+            Cover::Line(v) | Cover::Stub(v) => vec![v],
+            Cover::Pair(v, w) => vec![v, w],
+        }
+    }
+}
+
+pub fn li1_cover(sites: i64, lines: usize, x: i64) -> Option<Cover> {
+    let at = |v: usize| t::line_x(sites, v);
+    let last = lines.checked_sub(1)?;
+    if let Some(v) = (0..lines).find(|&v| at(v) == x) {
+        return Some(Cover::Line(v));
+    }
+    if let Some(v) = (0..last).find(|&v| at(v) < x && x < at(v + 1)) {
+        return Some(Cover::Pair(v, v + 1));
+    }
+    // a stub keeps half of li.3 from the cell edge, as every inner shape does
+    let edge = t::MCON / 2 + t::LI_SPACE / 2;
+    let width = sites * t::SITE_W;
+    if x < at(0) && x - edge >= 0 && at(0) - x < t::CONTACT_TO_GATE {
+        return Some(Cover::Stub(0));
+    }
+    if x > at(last) && x + edge <= width && x - at(last) < t::CONTACT_TO_GATE {
+        return Some(Cover::Stub(last));
+    }
+    None
+}
+
+/// Every pin has two access points. An access point is a crossing of a vertical platform track
+/// with a level on a kit track, where the pin's li1 covers the router's mcon, and the router's
+/// mcon, its met1 pad and a via fit clear of every met1 and mcon of the cell, the pin's own
+/// included. The router's met1 is the via's pad, which encloses the mcon's. The platform tracks
+/// lie off the grid lines but in the middle of a cell of odd width, so most access points are
+/// joined pairs, and the outermost tracks are reached by stubs.
 fn pins(smt: &mut Smt, grid: &Grid) {
     smt.comment("access points");
+    let (pad_x, pad_y) = t::ROUTER_PAD_HALF;
+    let met1_reach = (pad_x + t::M1_SPACE + t::M1_W / 2, pad_y + t::M1_SPACE + t::M1_W / 2);
+    let mcon_pad = (t::MCON / 2 + t::M1_MCON_ENC2, t::MCON / 2 + t::M1_MCON_ENC);
+    let mcon_reach = (
+        (pad_x + t::M1_SPACE + mcon_pad.0).max(t::MCON + t::MCON_SPACE),
+        (pad_y + t::M1_SPACE + mcon_pad.1).max(t::MCON + t::MCON_SPACE),
+    );
     for &n in &grid.routed {
         if !grid.instance.nets[n].pin {
             continue;
         }
         let mut count = Vec::new();
-        for v in 0..grid.lines {
+        for k in 0..grid.sites {
+            let x = t::platform_x(k);
+            let Some(cover) = li1_cover(grid.sites, grid.lines, x) else { continue };
             for &l in &t::ACCESS_LEVELS {
-                let mut terms = vec![point(0, v, l, n)];
-                for w in [v.wrapping_sub(1), v, v + 1] {
-                    if w < grid.lines && layer_has_level(1, l) {
-                        terms.push(or(&[not(&taken(1, w, l)), point(1, w, l, n)]));
-                        if w % 2 == 0 && w != v {
-                            terms.push(or(&[not(&mcon_any(w, l)), mcon(w, l, n)]));
+                let mut terms: Vec<String> = cover.lines().iter().map(|&v| point(0, v, l, n)).collect();
+                for v in 0..grid.lines {
+                    let dx = (grid.x(v) - x).abs();
+                    for &m in &t::MET1_LEVELS {
+                        let dy = (t::LEVELS[m] - t::LEVELS[l]).abs();
+                        if dx < met1_reach.0 && dy < met1_reach.1 {
+                            terms.push(not(&taken(1, v, m)));
+                        }
+                        if v % 2 == 0 && dx < mcon_reach.0 && dy < mcon_reach.1 {
+                            terms.push(not(&mcon_any(v, m)));
                         }
                     }
                 }
-                for m in [l.wrapping_sub(1), l + 1] {
-                    if t::MET1_LEVELS.contains(&m) {
-                        for w in [v.wrapping_sub(1), v, v + 1] {
-                            if w < grid.lines && w % 2 == 0 {
-                                terms.push(or(&[not(&mcon_any(w, m)), grid.via(w, m, n)]));
-                            }
-                        }
-                    }
-                }
-                let a = access(n, v, l);
+                let a = access(n, k as usize, l);
                 smt.boolean(&a);
                 smt.assert(&implies(&a, &and(&terms)));
                 count.push(a);
             }
+        }
+        if count.len() < 2 {
+            smt.assert("false");
+            continue;
         }
         smt.assert(&format!("((_ pbge 2 {}) {})", vec!["1"; count.len()].join(" "), count.join(" ")));
     }

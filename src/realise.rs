@@ -207,6 +207,7 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         drawing.add(Layer::Diff, Rect::new(x0, y0, x1, y1), None);
     }
     let mut rail_mcons: BTreeMap<(usize, usize), i64> = BTreeMap::new();
+    let mut straps: Vec<(Rect, String)> = Vec::new();
     for (&(b, s), &(net, contacted, w)) in &nodes {
         if !contacted {
             continue;
@@ -254,6 +255,7 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
             NetKind::Signal => {}
         }
         drawing.add(Layer::Li1, strap, Some(name));
+        straps.push((strap, name.to_string()));
     }
     for (&(s, _), &halves) in &rail_mcons {
         let x = d.slot_x[s];
@@ -354,6 +356,43 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
             }
         }
     }
+    // A contact's li1 reaches a little past its last level. A wire that leaves that level along
+    // the band and then turns past the contact would leave a notch under li.3 between the two,
+    // so the wire is widened to the contact's extent where it is the shorter.
+    for shape in drawing.shapes.iter_mut() {
+        let r = shape.rect;
+        if shape.layer != Layer::Li1 || r.height() != t::LI_W || r.width() <= t::LI_W {
+            continue;
+        }
+        for (strap, net) in &straps {
+            if shape.net.as_deref() != Some(net.as_str()) || !(strap.x0 < r.x1 && r.x0 < strap.x1 && strap.y0 <= r.y1 && r.y0 <= strap.y1) {
+                continue;
+            }
+            if strap.y1 > r.y1 && strap.y1 - r.y1 < t::LI_SPACE {
+                shape.rect.y1 = strap.y1;
+            }
+            if strap.y0 < r.y0 && r.y0 - strap.y0 < t::LI_SPACE {
+                shape.rect.y0 = strap.y0;
+            }
+        }
+    }
+
+    // stubs from the outermost lines out to the platform tracks of the access points
+    for &n in &instance.signal_nets() {
+        if !instance.nets[n].pin {
+            continue;
+        }
+        for k in 0..d.sites {
+            let x = t::platform_x(k);
+            let Some(model::Cover::Stub(v)) = model::li1_cover(d.sites, lines, x) else { continue };
+            for &l in &t::ACCESS_LEVELS {
+                if solution.truth(&model::access(n, k as usize, l)) {
+                    let (x0, y) = (line_x(v), t::LEVELS[l]);
+                    drawing.add(Layer::Li1, Rect::centred(x, y, t::MCON, t::LI_W).union(&Rect::centred(x0, y, t::LI_W, t::LI_W)), Some(net_name(n)));
+                }
+            }
+        }
+    }
     check_metal_area(&drawing.shapes)?;
     let gate_area = drawn_gate_area(&drawing.shapes);
 
@@ -403,12 +442,12 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
 /// A label box on the pin's li1 at its first access point, checked against the drawn li1.
 fn access_rect(instance: &Instance, solution: &Solution, d: &Decisions, shapes: &[Shape], net: usize) -> Option<Rect> {
     let name = &instance.nets[net].name;
-    for v in 0..2 * d.columns + 1 {
+    for k in 0..d.sites {
         for &l in &t::ACCESS_LEVELS {
-            if !solution.truth(&model::access(net, v, l)) {
+            if !solution.truth(&model::access(net, k as usize, l)) {
                 continue;
             }
-            let spot = Rect::centred(t::line_x(d.sites, v), t::LEVELS[l], t::MCON, t::MCON);
+            let spot = Rect::centred(t::platform_x(k), t::LEVELS[l], t::MCON, t::MCON);
             let covered = shapes.iter().any(|s| {
                 s.layer == Layer::Li1
                     && s.net.as_deref() == Some(name.as_str())

@@ -193,6 +193,10 @@ pub fn rail_levels(band: usize) -> (usize, usize) {
     if band == 1 { (6, 7) } else { (7, 6) }
 }
 
+/// Half the router's met1 pad at an access point, as (x, y): the via's pad of the platform's
+/// M1M2_PR, which encloses the mcon's.
+pub const ROUTER_PAD_HALF: (i64, i64) = (VIA / 2 + M1_VIA_ENC2, VIA / 2 + M1_VIA_ENC);
+
 /// Vertical platform tracks of sky130hd, where the router reaches a pin.
 pub fn platform_x(k: i64) -> i64 {
     230 + SITE_W * k
