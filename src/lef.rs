@@ -80,7 +80,7 @@ fn abstract_of(layout: &Layout) -> Result<LefMacro, String> {
         if let Some(metal) = metal {
             pinned.extend(rects.iter().map(|rect| (metal, *rect)));
         }
-        cell.pins.push(lef_pin(pin, layer, &rects)?);
+        cell.pins.push(lef_pin(pin, layer, &merge(&rects))?);
     }
 
     // everything else on li1 and met1
@@ -91,7 +91,7 @@ fn abstract_of(layout: &Layout) -> Result<LefMacro, String> {
             .filter(|rect| !pinned.contains(&(layer, *rect)))
             .collect();
         if !rects.is_empty() {
-            cell.obs.push(geometries(name, &rects));
+            cell.obs.push(geometries(name, &merge(&rects)));
         }
     }
     Ok(cell)
@@ -171,6 +171,46 @@ fn um(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
 }
 
+/// The union of `rects` as rectangles that do not overlap, as the kit writes its LEF: the area
+/// is cut into horizontal slabs at every y edge, each slab into its covered runs, and a run
+/// grows upward while the slabs above have the same run.
+pub fn merge(rects: &[Rect]) -> Vec<Rect> {
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    ys.sort();
+    ys.dedup();
+    let mut open: Vec<Rect> = Vec::new();
+    let mut done = Vec::new();
+    for pair in ys.windows(2) {
+        let (bottom, top) = (pair[0], pair[1]);
+        let mut spans: Vec<(i64, i64)> =
+            rects.iter().filter(|r| r.y0 <= bottom && r.y1 >= top).map(|r| (r.x0, r.x1)).collect();
+        spans.sort();
+        let mut runs: Vec<(i64, i64)> = Vec::new();
+        for (x0, x1) in spans {
+            match runs.last_mut() {
+                Some(last) if x0 <= last.1 => last.1 = last.1.max(x1),
+                _ => runs.push((x0, x1)),
+            }
+        }
+        let mut next = Vec::new();
+        for (x0, x1) in runs {
+            match open.iter().position(|r| r.x0 == x0 && r.x1 == x1 && r.y1 == bottom) {
+                Some(i) => {
+                    let mut grown = open.swap_remove(i);
+                    grown.y1 = top;
+                    next.push(grown);
+                }
+                None => next.push(Rect::new(x0, bottom, x1, top)),
+            }
+        }
+        done.append(&mut open);
+        open = next;
+    }
+    done.append(&mut open);
+    done.sort_by_key(|r| (r.y0, r.x0));
+    done
+}
+
 /// The parts of `pieces` outside `hole`.
 fn subtract(pieces: &[Rect], hole: &Rect) -> Vec<Rect> {
     let mut left = Vec::new();
@@ -235,6 +275,27 @@ mod tests {
         let text = "MACRO yamuk__c2_1 ; \n    SITE yamuk_double ;\n    CLASS CORE;\n    CLASS CORE  ;\nEND yamuk_double ; \nEND LIBRARY \n";
         let mended = "MACRO yamuk__c2_1\n    SITE yamuk_double ;\n    CLASS CORE ;\n    CLASS CORE ;\nEND yamuk_double\nEND LIBRARY\n";
         assert_eq!(mend(text), mended);
+    }
+
+    #[test]
+    fn merged_rectangles_cover_the_union_and_never_overlap() {
+        // an L of three overlapping pieces, a lone square and a bar that touches the L
+        let rects = [
+            Rect::new(0, 0, 170, 1000),
+            Rect::new(0, 830, 600, 1000),
+            Rect::new(100, 900, 400, 1000),
+            Rect::new(2000, 0, 2170, 170),
+            Rect::new(600, 830, 900, 1000),
+        ];
+        let merged = merge(&rects);
+        assert_eq!(merged, vec![Rect::new(0, 0, 170, 830), Rect::new(2000, 0, 2170, 170), Rect::new(0, 830, 900, 1000)]);
+        for (i, a) in merged.iter().enumerate() {
+            for b in &merged[i + 1..] {
+                assert!(!a.overlaps(b), "{a:?} overlaps {b:?}");
+            }
+        }
+        assert_eq!(crate::realise::union_area(&merged), crate::realise::union_area(&rects));
+        assert_eq!(merge(&[]), Vec::<Rect>::new());
     }
 
     #[test]
