@@ -1211,6 +1211,28 @@ mod tests {
     }
 
     #[test]
+    fn platform_tracks_are_covered_on_a_line_by_a_pair_or_by_a_stub() {
+        // 5 sites: lines from 0.29 to 2.01 um, 0.215 apart
+        let covers: Vec<Option<Cover>> = (0..5).map(|k| li1_cover(5, 9, t::platform_x(k))).collect();
+        assert_eq!(
+            covers,
+            vec![Some(Cover::Stub(0)), Some(Cover::Pair(1, 2)), Some(Cover::Line(4)), Some(Cover::Pair(6, 7)), Some(Cover::Stub(8))]
+        );
+        // 4 sites: lines from 0.275 to 1.565 um
+        assert_eq!(li1_cover(4, 7, t::platform_x(2)), Some(Cover::Pair(4, 5)));
+        assert_eq!(li1_cover(4, 7, t::platform_x(3)), Some(Cover::Stub(6)));
+        // a track a whole pitch beyond the last line is out of reach
+        assert_eq!(li1_cover(4, 5, t::platform_x(3)), None);
+        assert_eq!(li1_cover(4, 0, t::platform_x(0)), None);
+    }
+
+    #[test]
+    fn the_router_pad_is_the_via_pad() {
+        assert_eq!(t::ROUTER_PAD_HALF, (160, 130));
+        assert!(t::ROUTER_PAD_HALF.0 >= t::MCON / 2 + t::M1_MCON_ENC2 && t::ROUTER_PAD_HALF.1 >= t::MCON / 2 + t::M1_MCON_ENC);
+    }
+
+    #[test]
     fn a_dropped_group_is_left_out_and_the_others_stay() {
         let inst = c2_1();
         let full = write(&inst, 5, &Options::default());
