@@ -12,7 +12,7 @@ import time
 import z3_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = {"c2_1": "cells/c2_1.toml", "c2r_1": "tests/cases/bench/c2r_1.toml"}
+CELLS = {"c2_1": "cells/c2_1.toml", "c2r_1": "tests/cases/bench/c2r_1.toml", "c2_8": "tests/cases/bench/c2_8.toml"}
 YAMUK = "target/release/yamuk"
 OUT = "build/bench"
 RLIMIT = 4_000_000_000
@@ -93,7 +93,7 @@ def main(argv=None):
         try:
             row = run(cell, args.rlimit, args.rounds)
         except BenchError as e:
-            print(f"bench: {cell}: {e}", file=sys.stderr, flush=True)
+            print(f"\n{cell}: {e}\n", flush=True)
             failed = True
             continue
         print_table(row)

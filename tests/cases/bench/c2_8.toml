@@ -1,0 +1,15 @@
+name = "c2_8"
+inputs = ["A", "B"]
+outputs = ["Q"]
+state = "Q = A&B | Q&(A|B)"
+drive = 8
+
+[[stage]]
+output = "SN"
+pull_down = "A*B + Q*(A + B)"
+pull_up = "A*B + Q*(A + B)"
+
+[[stage]]
+output = "Q"
+pull_down = "SN"
+pull_up = "SN"
