@@ -136,3 +136,48 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - serious
      - The planted patch drops a spacing constraint that the width objective exploits on the cell it runs on.
      - Not built yet: the fault entry (pending row yamuk-plan:fault:poly2_dropped).
+
+Pins and the routed block
+-------------------------
+
+A block of the 5-site c2_1 stopped at OpenROAD's pin access, and a reader of the changed plan found five more faults, P1 to P5 under "Pins and the routed block" in *Design review of the architecture*. The first row is the case from the block itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pin access
+     - In a Muller pipeline of the 5-site c2_1 the router found no access point on pin B (DRT-0073). B's only free li1 lay under a met1 bar of its own net, which the LEF lists as an obstruction, 0.2 um from the cell's right edge.
+     - serious
+     - The pin rule of the architecture's section Template: two access points on platform tracks, clear of every met1 and mcon of the cell, the pin's own included (doc/layout_model.rst, section Pins).
+     - signoff routed on the block in ``make check``, where every cell sits between kit cells in R0, MY, MX and R180.
+   * - P1
+     - With B's met1 moved from OBS into the pin, the router's mcon at x = 1.61 um overlaps the cell's own mcon and forms a 0.20 by 0.17 um cut, which the LEF cannot show because it lists no cut layer.
+     - serious
+     - The pin's own met1 and mcons count as obstacles to an access point, and the LEF exposes li1 only.
+     - signoff routed on the block, and the fault tests/faults/pin_rule_dropped.patch, which must fail routed.
+   * - P2
+     - The placer put double-height cells in R0 and MX only, and 3 of 32 between two kit cells, so a pin near one edge was never tried against a kit neighbour and a fault was caught by placement luck.
+     - serious
+     - The floorplan hook of the block places every cell in R0, MY, MX and R180 between sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1, at fixed origins and FIRM.
+     - The block in ``make check``; block/run.py prints the instances by master and orientation with their neighbours.
+   * - P3
+     - A spec dropped into cells/ is built and listed for signoff, but a hand-written block has no instance of it, so routed fails, and a c2_8 spec kept in cells/ for the benchmark would stop ``make`` for 20 minutes.
+     - serious
+     - The block's netlist, hooks and core are written by ``yamuk block`` from cells/, the Makefile builds every spec in cells/, and bench specs stay in tests/cases/bench.
+     - The block in ``make check``. signoff's own cell list in signoff/yamuk-library.toml is still written by hand (pending row yamuk-plan:cell:list).
+   * - P4
+     - The flow reads every cell's Liberty, and a hand-written stub would go stale when a width changes or fail the rebuilt check.
+     - serious
+     - ``yamuk block`` writes a provisional Liberty into build/block (area from the LEF, pins, statetable and state_function from the spec, input capacitance from the LEF's gate area times Cox). It holds no timing, is marked provisional and is never committed.
+     - The block stage in ``make check``, and ``c2_1_input_capacitance_is_gate_area_times_cox`` in tests/liberty.rs against a hand calculation (0.495 um² at 8.32 fF/um², 4.12 fF).
+   * - P5
+     - The power grid stopped with PDN-0185 on cores 28.06 and 28.52 um wide and 27.20 um high.
+     - serious
+     - The block's core is at least 63 sites by 11 rows (28.98 by 29.92 um) and grows by double rows.
+     - The block stage in ``make check``, and ``one_cell_fills_four_slots_in_the_first_double_row`` in src/block.rs.

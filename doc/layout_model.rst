@@ -71,7 +71,7 @@ The rules of the grid come from the geometry of the template:
 - Neighbouring lines are 0.215 um apart, closer than li.3 and m1.2 allow, so two nets never hold li1 or met1 on neighbouring lines of one level. Slot lines are 0.43 um apart, which both allow.
 - Levels are 0.34 um apart at least, so wires on neighbouring levels are legal.
 - An mcon and its met1 pad exclude any other mcon on a level closer than 0.37 um on the same slot line, whatever its net. Two mcons of one net on neighbouring levels are refused as well.
-- A diffusion contact puts its net's li1 on the levels its strap covers and keeps other nets off the levels its strap overlaps. A supply contact in a pfet band runs its li1 up to the middle rail.
+- A diffusion contact puts its net's li1 on the levels its strap covers and keeps other nets off the levels its strap overlaps. A supply contact in a pfet band runs its li1 up to the middle rail. An nfet contact's li1 reaches 0.03 um past its last level, so the drawing widens a wire of its net that leaves that level along the band to the contact's extent. Without that, a wire that turns up on the next gate line leaves a notch of 0.045 by 0.03 um under li.3 between the two.
 - Every li1 point away from a contact or a pad, and every met1 point, has a neighbour of its net, so no piece falls under li.6 or m1.6.
 - A wire ends only at a terminal or, for a pin, on an access level, so every other point has two neighbours of its net. No square of four points of one net is allowed away from its terminals. These two rules keep stray stubs and loops out of the drawing. They are restrictions of the model, not of the kit.
 
@@ -89,7 +89,13 @@ A search that runs out of its count of rounds (400) or of its rlimit fails, as d
 Pins
 ----
 
-Every input and output has at least two access points. An access point is an li1 point of the pin's net on a kit track level (levels 2 to 5 and 8 to 11), where the router's mcon and its met1 pad fit: no other net's met1 on that point or on the lines beside it, and no other net's mcon on the slot lines beside it or on the levels above and below. From there the router runs met1 along the track to a via where it chooses. The pin rule of the Yamuk architecture (section Template) places the access point on a vertical platform track (x = 0.23 + 0.46 k) with room for the via there as well. On the fixed grid, gate and slot lines fall on a platform track only in the middle of a 5-site cell, and with that rule c2_1 was unsat at 5 sites, so the via on a platform track is left to the router, and the routed block is where it will show.
+Every input and output has at least two access points, as the pin rule of the Yamuk architecture (section Template) asks. An access point is a crossing of a vertical platform track (x = 0.23 + 0.46 k) with a kit track level (levels 2 to 5 and 8 to 11) where the router can drop its own stack: an mcon on the pin's li1, the via's met1 pad of 0.32 by 0.26 um, which encloses the mcon's pad, and a via. The pin's li1 must cover the mcon, and the mcon and the pad must keep ct.2 and m1.2 from every mcon and met1 of the cell, the pin's own included. Whatever the LEF exposes of the pin, the router sees the cell's own met1 as an obstruction, and it does not see the cell's mcons at all, so an access point under the pin's own met1 bar is no access point. On the grid that means no met1 point on the same level within 0.37 um of the track, and no mcon within 0.445 um of it on that level or the levels beside it.
+
+The platform tracks fall between the grid lines, except in the middle of a cell of odd width. So the li1 of a pin covers a track in one of three ways: a point on a line at the track, two joined points on the lines either side of it, or, at the outermost tracks, a stub that the drawing extends from the first or last line out to the track. Outside the outermost lines the cell holds no other li1, so a stub needs no rule of its own, and it keeps 0.085 um from the cell edge as every inner shape does. In a 5-site cell the five tracks are reached as a stub from line 0, the pair of lines 1 and 2, line 4, the pair 6 and 7, and a stub from line 8.
+
+The LEF lists the pin's li1 only, and lists every met1 of the cell under OBS, the pin's own included. Each layer of a pin and of the OBS is written as a few rectangles that do not overlap, as the kit writes its LEF.
+
+The routed block checks the rule where it matters. Every cell is placed between kit cells in all four orientations, and the router must find an access point on every pin. A fault entry of signoff/yamuk.toml drops this constraint group from the model, draws the cell again and routes the block again, and the router must then fail on a pin.
 
 Symmetry and the lower bound
 ----------------------------
@@ -156,6 +162,6 @@ The claimed width is the least one under this model's grid and rules: every narr
 - pfet contacts between full-width devices with the licon nearest the rail;
 - supply contacts that reach the rail through met1;
 - stubs, loops and squares of four points, which the drawing would not want;
-- access points with the router's via on a platform track.
+- pin li1 that runs along a platform track between two grid lines, and stubs out to a platform track between lines.
 
 For c2_1 the model gives 5 sites, against the 4 sites of a layout drawn by a script for comparison. At 4 sites the model is unsat before the runner adds any cut. We searched 4 sites again with the runner's cuts and one group dropped at a time: without the pins, crowding or ends group it stays unsat, and only without the spacing group is it satisfiable. So what stands in the way of 4 sites is the grid itself: neighbouring lines are 0.215 um apart, two nets can never hold them side by side, and the fixed pitch leaves no room to spread them. The answer without the spacing group breaks li.3 and was not drawn.
