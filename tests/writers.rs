@@ -150,25 +150,21 @@ fn lef_pins_follow_the_port_order_and_cover_all_metal() {
     assert_eq!(layer_of("VPB").0, "nwell");
     assert_eq!(layer_of("Y"), ("li1".into(), vec![Rect::new(95, 255, 425, 2465)]));
 
-    // every li1 and met1 rectangle is under exactly one PIN or the OBS
+    // every li1 and met1 shape is covered by a PIN or the OBS, in rectangles that never overlap
     let mut listed: Vec<(String, Rect)> = Vec::new();
     for layer in cell.pins.iter().flat_map(|pin| &pin.ports).flat_map(|port| &port.layers).chain(&cell.obs) {
         listed.extend(lef_rects(&layer.geometries).into_iter().map(|rect| (layer.layer_name.clone(), rect)));
     }
-    listed.retain(|(layer, _)| layer == "li1" || layer == "met1");
-    let mut drawn: Vec<(String, Rect)> = layout
-        .shapes
-        .iter()
-        .filter_map(|s| match s.layer {
-            Layer::Li1 => Some(("li1".to_string(), s.rect)),
-            Layer::Met1 => Some(("met1".to_string(), s.rect)),
-            _ => None,
-        })
-        .collect();
-    let key = |(layer, r): &(String, Rect)| (layer.clone(), r.x0, r.y0, r.x1, r.y1);
-    listed.sort_by_key(key);
-    drawn.sort_by_key(key);
-    assert_eq!(listed, drawn);
+    for (i, (layer, a)) in listed.iter().enumerate() {
+        for (other, b) in &listed[i + 1..] {
+            assert!(layer != other || !a.overlaps(b), "{layer}: {a:?} overlaps {b:?}");
+        }
+    }
+    for (name, drawn_layer) in [("li1", Layer::Li1), ("met1", Layer::Met1)] {
+        let in_lef: Vec<Rect> = listed.iter().filter(|(layer, _)| layer == name).map(|(_, r)| *r).collect();
+        let drawn: Vec<Rect> = layout.on(drawn_layer).map(|s| s.rect).collect();
+        assert_eq!(lef::merge(&in_lef), lef::merge(&drawn), "{name}");
+    }
 }
 
 #[test]
