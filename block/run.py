@@ -1,8 +1,10 @@
 """Runs OpenROAD-flow-scripts on the library's block and reports what the router made of it.
 
-The flow starts from an empty folder every time. When the router stops at pin access, the
-pins that had no access point are printed and the final files are left absent, so that
-signoff's routed check fails on them; any other stop of the flow fails this stage.
+The flow starts from an empty folder every time, and its routed database and GDS are copied to
+build/block/final. When the router stops at pin access, the pins that had no access point are
+printed and the placed block, unrouted, is written there in their place. signoff's routed check
+then runs on it and fails its LVS on the open nets, which a planted fault can count as caught,
+where missing files would only stop the check. Any other stop of the flow fails this stage.
 """
 
 import argparse
@@ -17,6 +19,7 @@ from pathlib import Path
 PLATFORM = "sky130hd"
 DESIGN = "yamuk_cells"
 FINAL = ("6_final.odb", "6_final.gds")
+PLACED = "4_cts.odb"
 
 NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)\.")
 ITERATION = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [\w ]+ iteration\.")
@@ -108,22 +111,48 @@ def report(instances, prefix="yamuk__"):
     return "\n".join(lines)
 
 
-def run_flow(root, out, cores):
-    flow = out / "flow"
-    shutil.rmtree(flow, ignore_errors=True)
-    flow.mkdir(parents=True)
+def flow_make(root, out, cores, targets, log_name):
     environment = dict(os.environ, YAMUK_ROOT=str(root), BLOCK_BUILD=str(out))
     command = [
         "make",
         "-f",
         os.path.join(os.environ["FLOW_HOME"], "Makefile"),
         f"DESIGN_CONFIG={root / 'block' / 'cells' / 'config.mk'}",
-        f"WORK_HOME={flow}",
+        f"WORK_HOME={out / 'flow'}",
         f"NUM_CORES={cores}",
+        *targets,
     ]
-    with open(out / "flow.log", "w") as log:
-        status = subprocess.run(command, cwd=flow, env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
-    return status
+    with open(out / log_name, "w") as log:
+        return subprocess.run(command, cwd=out / "flow", env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def run_flow(root, out, cores):
+    flow = out / "flow"
+    shutil.rmtree(flow, ignore_errors=True)
+    shutil.rmtree(out / "final", ignore_errors=True)
+    flow.mkdir(parents=True)
+    return flow_make(root, out, cores, [], "flow.log")
+
+
+def write_unrouted(root, out, cores, results):
+    """The placed block as its own final database and GDS, through the flow's GDS merge."""
+    script = Path(__file__).with_name("unrouted.tcl")
+    environment = dict(os.environ, BLOCK_ODB=str(results / PLACED), BLOCK_DEF=str(results / "6_final.def"))
+    status = subprocess.run(
+        ["openroad", "-no_init", "-no_splash", "-exit", str(script)], env=environment, stdout=subprocess.DEVNULL
+    ).returncode
+    if status != 0:
+        raise FlowError(f"openroad could not write the placed block from {results / PLACED}")
+    shutil.copy(results / PLACED, results / FINAL[0])
+    if flow_make(root, out, cores, ["do-gds"], "unrouted_gds.log") != 0 or not (results / FINAL[1]).exists():
+        raise FlowError(f"the flow could not write the placed block's GDS; see {out / 'unrouted_gds.log'}")
+
+
+def publish(out, results):
+    final = out / "final"
+    final.mkdir(parents=True, exist_ok=True)
+    for name in FINAL:
+        shutil.copy(results / name, final / f"{DESIGN}{Path(name).suffix}")
 
 
 def dump_instances(odb, target):
@@ -158,11 +187,14 @@ def main():
         pins = unreached_pins(log_text)
         if not pins:
             raise FlowError(f"the flow stopped with exit {status} before routing ended; see {out / 'flow.log'}")
-        for name in FINAL:
-            (results / name).unlink(missing_ok=True)
         print(f"routing stopped at pin access: {len(pins)} pins have no access point")
         for instance, pin, master in pins:
             print(f"  {instance}/{pin} ({master})")
+        if not (results / PLACED).exists():
+            raise FlowError(f"{results / PLACED} is missing")
+        write_unrouted(Path(__file__).resolve().parent.parent, out, arguments.cores, results)
+        publish(out, results)
+        print(f"the placed block, unrouted, is written to {out / 'final'} for signoff's routed check")
         return 0
 
     missing = [name for name in FINAL if not (results / name).exists()]
@@ -175,6 +207,7 @@ def main():
     if not iterations:
         raise FlowError(f"{route_log} holds no detailed-route iteration")
     print("detailed route, violations after each iteration: " + ", ".join(f"{i}: {n}" for i, n in iterations))
+    publish(out, results)
     return 0
 
 
