@@ -23,17 +23,18 @@ make check   # runs the tests and sign-off
 
 Every cell is placed by the floorplan hook in R0, MY, MX and R180, each time with sky130_fd_sc_hd__inv_1 on its left and sky130_fd_sc_hd__nand2_1 on its right in both rows, at fixed origins and FIRM. Around them the flow places a Muller pipeline of 16 c2_1 with a kit inverter on each acknowledge. The hook connects the supplies before it puts set_dont_touch on every yamuk instance and every fixed kit cell. The core is at least 63 sites by 11 rows, which the power grid needs, and grows by double rows as cells are added. block/run.py copies the routed database and GDS to build/block/final, which signoff's routed check reads. When the router stops at pin access, it prints the pins that have no access point and writes the placed block there unrouted instead, so that the routed check runs and fails on its open nets. A check that finds no file is no catch for a planted fault, so the files are never just left absent.
 
-The run of .ci/run on a clean clone of main at ed24e3e (eight cores) gave these figures. The block stage took 0:55 against its budget of 6 minutes.
+The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures. The block stage took 2:03 against its budget of 6 minutes.
 
 | figure | value |
 |---|---|
 | core | 63 by 11 sites, 28.98 by 29.92 um |
-| yamuk__c2_1 | 20: 5 in R0, 4 in MY, 7 in MX, 4 in R180 (the 4 fixed ones between inv_1 and nand2_1) |
+| yamuk__c2_1 | 20: 9 in R0, 3 in MY, 2 in MX, 6 in R180, of which one in each orientation is fixed between inv_1 and nand2_1 |
 | sky130_fd_sc_hd__inv_1 | 24 |
 | sky130_fd_sc_hd__nand2_1 | 8 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 13 |
 | buffer added by the flow | 1 sky130_fd_sc_hd__clkdlybuf4s50_1 |
-| pin access | stopped: no access point on B of the 4 fixed yamuk__c2_1 |
+| pin access | every pin reached |
+| detailed route | violations after iterations 0 to 3: 1, 1, 1, 0 |
 
 The document *Layout views* in doc/ describes the three views and the known differences between the GDS and the Magic view.
 
