@@ -67,7 +67,10 @@ def load(path, ctx):
         raise SolveError(f"{path}: {str(e)[:400]}") from e
     if len(assertions) == 0:
         raise SolveError(f"{path}: the model asserts nothing")
-    s.add(assertions)
+    # Assert through the C API, in the file's order: Solver.add wraps each of the 65k
+    # assertions of c2_1 in Python and took 3.7 s of a 4 s load.
+    for i in range(len(assertions)):
+        z3.Z3_solver_assert(ctx.ref(), s.solver, z3.Z3_ast_vector_get(ctx.ref(), assertions.vector, i))
     return s, sorts, len(assertions)
 
 
@@ -100,10 +103,17 @@ def rlimit_count(s):
 
 
 def true_names(model, sorts, ctx):
+    """The declared Booleans that an answer holds true. A name the answer leaves out is false."""
+    # Read the answer through the C API, because model.eval on each of c2_1's 6k names took
+    # 0.37 s a round.
+    c, m = ctx.ref(), model.model
     names = set()
-    for name, sort in sorts.items():
-        if sort == "Bool" and z3.is_true(model.eval(z3.Bool(name, ctx), model_completion=True)):
-            names.add(name)
+    for i in range(z3.Z3_model_get_num_consts(c, m)):
+        decl = z3.Z3_model_get_const_decl(c, m, i)
+        if z3.Z3_get_bool_value(c, z3.Z3_model_get_const_interp(c, m, decl)) == z3.Z3_L_TRUE:
+            name = z3.Z3_get_symbol_string(c, z3.Z3_get_decl_name(c, decl))
+            if sorts.get(name) == "Bool":
+                names.add(name)
     return names
 
 
@@ -152,6 +162,7 @@ class Cuts:
 
     def __init__(self, s, ctx):
         self.s, self.ctx, self.count, self.text = s, ctx, 0, []
+        self.pending, self.names, self.declared = [], set(), set()
 
     def add(self, net, piece, next_to, true):
         region = set(piece)
@@ -168,26 +179,38 @@ class Cuts:
 
     def leave(self, inner, outer, boundary):
         """Terminals on both sides of a region: the net uses a point next to it."""
-        s, ctx = self.s, self.ctx
         self.count += 1
         tag = f"cut_{self.count}"
-        a, b = z3.Bool(f"{tag}_in", ctx), z3.Bool(f"{tag}_out", ctx)
-        lines = [f"(declare-const {tag}_in Bool)", f"(declare-const {tag}_out Bool)"]
-        for t in inner:
-            s.add(z3.Implies(z3.Bool(t, ctx), a))
-            lines.append(f"(assert (=> {t} {tag}_in))")
-        for t in outer:
-            s.add(z3.Implies(z3.Bool(t, ctx), b))
-            lines.append(f"(assert (=> {t} {tag}_out))")
-        s.add(z3.Or([z3.Not(a), z3.Not(b)] + [z3.Bool(q, ctx) for q in boundary]))
+        self.text += [f"(declare-const {tag}_in Bool)", f"(declare-const {tag}_out Bool)"]
+        lines = [f"(assert (=> {t} {tag}_in))" for t in inner]
+        lines += [f"(assert (=> {t} {tag}_out))" for t in outer]
         lines.append(f"(assert (or (not {tag}_in) (not {tag}_out) {' '.join(boundary)}))")
-        self.text.extend(lines)
+        self.names.update(inner, outer, boundary, [f"{tag}_in", f"{tag}_out"])
+        self.text += lines
+        self.pending += lines
 
     def hold(self, first, inner, boundary):
         """A piece with no terminal: its points need a terminal inside or a way out."""
         self.count += 1
-        self.s.add(z3.Or([z3.Not(z3.Bool(first, self.ctx))] + [z3.Bool(q, self.ctx) for q in inner + boundary]))
-        self.text.append(f"(assert (or (not {first}) {' '.join(inner + boundary)}))")
+        line = f"(assert (or (not {first}) {' '.join(inner + boundary)}))"
+        self.names.update([first], inner, boundary)
+        self.text.append(line)
+        self.pending.append(line)
+
+    def flush(self):
+        """Assert the round's cuts in one parse, which gives the solver the same clauses as
+        building them one by one through the Python API, at a fraction of the time."""
+        if not self.pending:
+            return
+        # The solver keeps the names of its earlier parses, so each name is declared once.
+        fresh = sorted(self.names - self.declared)
+        declared = "".join(f"(declare-const {name} Bool)" for name in fresh)
+        try:
+            self.s.from_string(declared + "\n".join(self.pending))
+        except z3.Z3Exception as e:
+            raise SolveError(f"the cuts do not parse: {str(e)[:400]}") from e
+        self.declared.update(fresh)
+        self.pending, self.names = [], set()
 
 
 def check_width(model_path, graph_path, width, rlimit, rounds):
@@ -219,6 +242,7 @@ def check_width(model_path, graph_path, width, rlimit, rounds):
                 next_to = neighbours(net)
                 for piece in found:
                     cuts.add(net, piece, next_to, true)
+        cuts.flush()
         if apart == 0:
             break
     else:

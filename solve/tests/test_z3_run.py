@@ -152,6 +152,19 @@ def test_cuts_read_back_with_the_model_give_the_same_answers(tmp_path):
     assert answer(model[1], cut[1], chosen) == z3.sat
 
 
+def test_true_names_match_the_evaluated_answer():
+    # a declared name the answer leaves out counts as false, and an Int is never a name
+    ctx = z3.Context()
+    s = z3.SolverFor("QF_FD", ctx=ctx)
+    s.from_string("(declare-const W Int)(declare-const a Bool)(declare-const b Bool)(declare-const c Bool)"
+                  "(assert (= W 2))(assert a)(assert (not b))")
+    assert s.check() == z3.sat
+    sorts = {"W": "Int", "a": "Bool", "b": "Bool", "c": "Bool"}
+    evaluated = {n for n in "abc" if z3.is_true(s.model().eval(z3.Bool(n, ctx), model_completion=True))}
+    assert z3_run.true_names(s.model(), sorts, ctx) == evaluated
+    assert "a" in evaluated and "b" not in evaluated
+
+
 # resource limit
 def test_exhausted_rlimit_fails(tmp_path):
     with pytest.raises(z3_run.SolveError, match="width 1: z3 answered unknown"):
