@@ -107,7 +107,7 @@ The placement groups alone (placement, diffusion, contacts, breaks, poly, pads) 
 Solver
 ------
 
-The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for c2_1 and for a 14-device c2r_1 instance. A run at commit 75efcb6, with nothing else running on the machine, gave these figures:
+The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. The runner loads the model, reads each answer and adds each round's cuts through z3's C interface, which leaves the search as it was and saves the Python around it. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for c2_1 and for two bench instances, a 14-device c2r_1 and the 26-device c2_8. Runs on the model with the pin rule (5c0cb4c, and 505c161 for c2_1) gave these figures, with other jobs on the machine, so the seconds are high by an unknown share while the counts are exact:
 
 .. list-table::
    :header-rows: 1
@@ -122,33 +122,70 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
    * - c2_1
      - 4
      - unsat
-     - 1.45
-     - 6 264 982
+     - 0.93
+     - 2 147 981
      - 1
      - 0
    * - c2_1
      - 5
      - sat
-     - 15.78
-     - 34 537 099
-     - 17
-     - 120
+     - 26.74
+     - 45 393 425
+     - 32
+     - 246
    * - c2r_1
      - 5
      - unsat
-     - 1.53
-     - 6 745 597
+     - 2.17
+     - 3 787 341
      - 1
      - 0
    * - c2r_1
      - 6
-     - sat
-     - 208.67
-     - 329 711 781
-     - 31
-     - 244
+     - unsat
+     - 313.5
+     - 295 495 115
+     - 30
+     - 271
+   * - c2r_1
+     - 7
+     - stopped at the rlimit
+     - 2804.5
+     - 4 000 000 000
+     - 94
+     - 990
 
-The whole search took 21.2 s for c2_1 and 219.4 s for c2r_1, placement bound and model writing included. Both narrowest widths are proved unsat in under 2 s, and the time goes into the rounds of cuts at the satisfiable width. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds (4.6 s in a build) to 17 rounds. On the earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
+The whole search of c2_1 took 29.0 s, placement bound included. c2r_1 was 6 sites before the pin rule (219.4 s at 75efcb6), is unsat at 6 sites with it, and has no answer at 7 sites within the rlimit, so it has no width in this model at all for now. Both narrowest widths are proved unsat in seconds, and the time goes into the rounds of cuts at the widths that need routing. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds to 17. On an earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
+
+Variants of the runner and of z3's settings that were measured on c2_1 at 5 sites against the 45.4 million rlimit count and 32 rounds above, and rejected:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - rlimit count (millions)
+     - Rounds
+   * - a second cut for each piece grown through the points no other net holds
+     - 96.9
+     - 52
+   * - the least boundary cut (a max-flow) in place of the piece's neighbours
+     - 93.1
+     - 53
+   * - cuts for one net a round
+     - failed at 400 rounds
+     -
+   * - fixed cuts that forbid a loose pin fragment of two points on access levels
+     - 77.3
+     - 31
+   * - sat.phase = always_false, or basic_caching
+     - 55.8, 65.1
+     - 9, 24
+   * - sat.restart = luby, or sat.branching.heuristic = chb
+     - 80.9, 112.7
+     - 35, 35
+   * - the band cuts of the partitions group dropped, or made full height
+     - 117.9, 94.0
+     - 108, 59
 
 What the proof covers
 ---------------------
