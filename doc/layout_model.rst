@@ -155,7 +155,7 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - 94
      - 990
 
-The whole search of c2_1 took 29.0 s, placement bound included. c2r_1 was 6 sites before the pin rule (219.4 s at 75efcb6), is unsat at 6 sites with it, and has no answer at 7 sites within the rlimit, so it has no width in this model at all for now. Both narrowest widths are proved unsat in seconds, and the time goes into the rounds of cuts at the widths that need routing. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds to 17. On an earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
+The whole search of c2_1 took 29.0 s, placement bound included. c2_8 was proved unsat at 8 sites in 150.8 s (10 rounds) and found at 9 sites in 1810.5 s (225 rounds, 2142 cuts, rlimit count 1 318 228 666), 1994.1 s in all. c2r_1 was 6 sites before the pin rule (219.4 s at 75efcb6), is unsat at 6 sites with it, and has no answer at 7 sites within the rlimit, so it has no width in this model at all for now. Both narrowest widths are proved unsat in seconds, and the time goes into the rounds of cuts at the widths that need routing. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds to 17. On an earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
 
 Variants of the runner and of z3's settings that were measured on c2_1 at 5 sites against the 45.4 million rlimit count and 32 rounds above, and rejected:
 
