@@ -97,6 +97,35 @@ The LEF lists the pin's li1 only, and lists every met1 of the cell under OBS, th
 
 The routed block checks the rule where it matters. Every cell is placed between kit cells in all four orientations, and the router must find an access point on every pin. A fault entry of signoff/yamuk.toml drops this constraint group from the model, draws the cell again and routes the block again, and the router must then fail on a pin.
 
+Solution format
+---------------
+
+A solver's answer is a JSON object whose ``values`` map holds the integer ``W`` and every Boolean that is true, by name. The drawing reads only the names below, so any solver that writes them in this form can be drawn and pinned into the other solver's model. Indices count from 0. Devices and nets are numbered as in instance.json, bands are 0 (lower nfet), 1 (lower pfet), 2 (upper pfet) and 3 (upper nfet), halves are 0 (lower) and 1 (upper), a grid line v is slot v / 2 when v is even and gate column v / 2 when odd, and layer 0 is li1 and layer 1 met1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - True when
+   * - ``pl_{device}_{band}_{column}``
+     - the device sits in that band and column
+   * - ``fl_{device}``
+     - the device is flipped, so its drain faces left
+   * - ``pd_{half}_{column}``
+     - the column's gate line has a pad in that half
+   * - ``sl_{half}_{column}``, ``sr_{half}_{column}``
+     - that pad is moved 0.07 um to the left, or to the right
+   * - ``jn_{column}``
+     - the column's gate line runs on through the middle
+   * - ``sg_{band}_{slot}``
+     - a pfet contact has only its lowest licon
+   * - ``p{layer}_{v}_{level}_{net}``
+     - the net holds that point
+   * - ``mc_{v}_{level}_{net}``
+     - an mcon of the net sits on that slot point
+   * - ``ap_{net}_{k}_{level}``
+     - the pin's net has an access point on platform track k at that level
+
 Symmetry and the lower bound
 ----------------------------
 

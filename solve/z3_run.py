@@ -254,6 +254,7 @@ def check_width(model_path, graph_path, width, rlimit, rounds):
         "rlimit": rlimit_count(s),
         "rounds": round_,
         "cuts": cuts.count,
+        **size,
     }
     if answer == z3.unknown:
         result["reason"] = s.reason_unknown() or "rlimit"
@@ -293,6 +294,24 @@ def solve(model_pattern, graph_pattern, low, high, rlimit, rounds, bound=None, c
     width, result["tries"], s, sorts, result["size"] = search(
         model_pattern, graph_pattern, low, high, rlimit, rounds, "full model", cuts_pattern
     )
+    # The full model one site narrower is answered again unless the search did so, and both
+    # answers are written whatever they are. `make proofs` judges them, so that a claim that is
+    # not minimal is still drawn and fails there, apart from the drawn checks.
+    below = width - 1
+    if below < 1:
+        raise SolveError(f"width {width}: no narrower width is left to prove unsat")
+    proof = next((t for t in result["tries"] if t["width"] == below), None)
+    if proof is None:
+        proof, _, _, _, _ = check_width(
+            model_pattern.format(width=below),
+            graph_pattern.format(width=below) if graph_pattern else None,
+            below,
+            rlimit,
+            rounds,
+        )
+        print(f"z3_run: proof W = {below}: {proof['answer']} in {proof['seconds']} s, rlimit {proof['rlimit']}", flush=True)
+    result["proof"] = {"claim": result["tries"][-1], "below": proof}
+
     model = s.model()
     values = {name: True for name in true_names(model, sorts, s.ctx)}
     w = model.eval(z3.Int("W", s.ctx), model_completion=True)
@@ -300,6 +319,43 @@ def solve(model_pattern, graph_pattern, low, high, rlimit, rounds, bound=None, c
         raise SolveError(f"width {width}: the model gives W = {w}")
     values["W"] = width
     result.update(width=width, values=values)
+    return result
+
+
+# Names of the layout's decisions in the solution format; everything else follows from them.
+DECISION = re.compile(r"^(pl|fl|pd|sl|sr|jn|sg|p0|p1|mc)_")
+
+
+def pin(model_path, graph_path, solution_path, rlimit, rounds):
+    """Fixes every decision of another solver's answer in a model written without its symmetry
+    group, and returns this model's answer: sat only if the answer is a layout of this model."""
+    try:
+        answer = json.loads(read_text(solution_path, "solution"))
+        values = answer["values"]
+        width = int(values["W"])
+    except (ValueError, KeyError, TypeError) as e:
+        raise SolveError(f"{solution_path}: not a solution ({e})") from e
+    ctx = z3.Context()
+    s, sorts, _ = load(model_path, ctx)
+    decisions = [name for name, sort in sorts.items() if sort == "Bool" and DECISION.match(name)]
+    unknown = sorted(name for name in values if DECISION.match(name) and sorts.get(name) != "Bool")
+    if unknown:
+        return {"width": width, "answer": "unsat", "reason": f"names not in this model: {', '.join(unknown[:5])}"}
+    s.add(z3.Int("W", ctx) == width)
+    for name in decisions:
+        literal = z3.Bool(name, ctx)
+        s.add(literal if values.get(name) is True else z3.Not(literal))
+    nets = load_graph(graph_path) if graph_path else []
+    s.set("rlimit", rlimit)
+    verdict = s.check()
+    result = {"width": width, "answer": str(verdict), "rlimit": rlimit_count(s)}
+    if verdict == z3.sat:
+        true = true_names(s.model(), sorts, ctx)
+        apart = [net["net"] for net in nets if len(pieces(net, true)) > 1]
+        if apart:
+            result.update(answer="unsat", reason=f"nets in pieces: {', '.join(apart)}")
+    elif verdict == z3.unknown:
+        raise SolveError(f"{model_path}: z3 answered unknown on the pinned solution ({s.reason_unknown() or 'rlimit'})")
     return result
 
 
@@ -316,12 +372,24 @@ def main(argv=None):
     parser.add_argument("--graph", help="routing graph at each width, with {width} in the path")
     parser.add_argument("--bound", help="placement part of the model at each width, searched first")
     parser.add_argument("--cuts", help="where the connectivity cuts of each width are written")
-    parser.add_argument("--low", type=int, required=True)
-    parser.add_argument("--high", type=int, required=True)
+    parser.add_argument("--low", type=int)
+    parser.add_argument("--high", type=int)
     parser.add_argument("--rlimit", type=int, required=True)
     parser.add_argument("--rounds", type=int, required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--pin", help="another solver's answer, to be fixed in --model instead of a search")
     args = parser.parse_args(argv)
+    if args.pin:
+        try:
+            result = pin(args.model, args.graph, args.pin, args.rlimit, args.rounds)
+        except SolveError as e:
+            print(f"z3_run: {e}", file=sys.stderr)
+            return 1
+        write_atomic(args.out, json.dumps(result, indent=1, sort_keys=True))
+        print(f"z3_run: pinned answer at {result['width']} sites: {'accepted' if result['answer'] == 'sat' else 'refused'}")
+        return 0 if result["answer"] == "sat" else 1
+    if args.low is None or args.high is None:
+        parser.error("a search needs --low and --high")
     try:
         result = solve(args.model, args.graph, args.low, args.high, args.rlimit, args.rounds, args.bound, args.cuts)
     except SolveError as e:

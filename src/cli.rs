@@ -153,7 +153,9 @@ fn load_instance(spec_path: &str) -> Result<instance::Instance, String> {
 fn write_models(inst: &instance::Instance, dir: &Path, options: &model::Options) -> Result<(), String> {
     write_text(&dir.join("instance.json"), &serde_json::to_string_pretty(inst).map_err(|e| e.to_string())?)?;
     let bound = model::Options { placement_only: true, dropped: options.dropped.clone() };
-    for width in inst.min_sites..=inst.max_sites {
+    // one width under the least that fits the devices, so that every claimed width has a
+    // narrower model to prove unsat
+    for width in (inst.min_sites - 1).max(1)..=inst.max_sites {
         write_text(&dir.join(format!("model_{width}.smt2")), &model::write(inst, width, options))?;
         write_text(&dir.join(format!("placement_{width}.smt2")), &model::write(inst, width, &bound))?;
         let graph = serde_json::to_string(&model::graph(inst, width)).map_err(|e| e.to_string())?;

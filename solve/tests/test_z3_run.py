@@ -53,6 +53,15 @@ def write_net(tmp_path, width, points, joins, vias=(), forbidden=(), ends=None):
         "terminals": terminals,
     }
     (tmp_path / f"graph_{width}.json").write_text(json.dumps({"nets": [net]}))
+    write_narrower(tmp_path, width - 1)
+
+
+def write_narrower(tmp_path, width):
+    """A model one site narrower with no room at all, for the proof of the claimed width."""
+    if (tmp_path / f"model_{width}.smt2").exists():
+        return
+    (tmp_path / f"model_{width}.smt2").write_text(f"(declare-const W Int)\n(assert (= W {width}))\n(assert false)\n")
+    (tmp_path / f"graph_{width}.json").write_text(json.dumps({"nets": []}))
 
 
 def patterns(tmp_path):
@@ -82,7 +91,22 @@ def answer(*texts):
     return s.check()
 
 
-# least width
+# least width and its proof
+def test_proof_is_answered_where_the_bound_skipped_it(tmp_path):
+    # the bound starts the full search at 3 sites, so the proof answers 2 sites itself
+    bound = write_rows(tmp_path, range(1, 7), name="bound")
+    result = z3_run.solve(write_rows(tmp_path, range(1, 7)), None, 3, 6, RLIMIT, ROUNDS, bound=bound)
+    assert [t["width"] for t in result["tries"]] == [3]
+    assert result["proof"]["below"]["width"] == 2 and result["proof"]["below"]["answer"] == "unsat"
+
+
+def test_a_claim_whose_narrower_width_is_sat_is_written_for_the_proof_step(tmp_path):
+    # started one site above the least width, the search claims 4 and its proof answers sat
+    result = z3_run.solve(write_rows(tmp_path, range(1, 7)), None, 4, 6, RLIMIT, ROUNDS)
+    assert result["width"] == 4
+    assert result["proof"]["below"]["answer"] == "sat"
+
+
 def test_least_width_with_every_narrower_width_unsat(tmp_path):
     # three cells on three distinct sites need 3 sites
     result = z3_run.solve(write_rows(tmp_path, range(1, 7)), None, 1, 6, RLIMIT, ROUNDS)
@@ -287,7 +311,11 @@ def test_command_writes_the_result(tmp_path):
     assert result["values"] == {"W": 4, "t_first": True, "t_last": True, "p0": True, "q": True, "p2": True}
     assert result["bound"] == 3
     assert [(t["width"], t["answer"]) for t in result["tries"]] == [(3, "unsat"), (4, "sat")]
-    assert set(result["tries"][0]) == {"width", "answer", "seconds", "rlimit", "rounds", "cuts"}
+    assert set(result["tries"][0]) == {"width", "answer", "seconds", "rlimit", "rounds", "cuts", "variables", "assertions"}
+
+    # the claim and, one site narrower, its proof, as the search answered them
+    assert result["proof"]["claim"] == result["tries"][1]
+    assert result["proof"]["below"] == result["tries"][0]
 
     # W, four points and two terminals, and asserted W, two terminals with their points and p1 blocked
     assert result["size"] == {"variables": 7, "assertions": 6}

@@ -1,0 +1,74 @@
+import json
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+import proofs  # noqa: E402
+
+
+def z3_result(width=5, claim="sat", below="unsat", below_width=None):
+    return {
+        "width": width,
+        "proof": {
+            "claim": {"width": width, "answer": claim},
+            "below": {"width": width - 1 if below_width is None else below_width, "answer": below},
+        },
+    }
+
+
+def cpsat_result(width=5, statuses=None):
+    statuses = statuses or {4: "INFEASIBLE", 5: "OPTIMAL"}
+    return {"width": width, "tries": [{"width": w, "status": s} for w, s in sorted(statuses.items())]}
+
+
+def test_a_proved_claim_is_its_width():
+    assert proofs.judge_proof(z3_result()) == 5
+
+
+@pytest.mark.parametrize(
+    "result, words",
+    [
+        (z3_result(below="sat"), "answered sat at 4"),
+        (z3_result(below="unknown"), "answered unknown at 4"),
+        (z3_result(claim="unknown"), "its answer there is unknown"),
+        (z3_result(below_width=3), "answers width 3"),
+        ({"width": 5}, "no proof"),
+    ],
+)
+def test_a_claim_without_its_proof_fails(result, words):
+    with pytest.raises(proofs.ProofError, match=words):
+        proofs.judge_proof(result)
+
+
+def test_equal_widths_agree():
+    assert proofs.judge_agreement(5, cpsat_result()) == 5
+
+
+@pytest.mark.parametrize("z3_width, cpsat_width", [(5, 6), (6, 5)])
+def test_unequal_widths_fail_in_both_orders(z3_width, cpsat_width):
+    statuses = {w: "INFEASIBLE" for w in range(4, cpsat_width)}
+    statuses[cpsat_width] = "OPTIMAL"
+    with pytest.raises(proofs.ProofError, match=f"z3 claims {z3_width} sites and CP-SAT finds {cpsat_width}"):
+        proofs.judge_agreement(z3_width, cpsat_result(cpsat_width, statuses))
+
+
+def test_cpsat_unknown_below_its_width_fails():
+    with pytest.raises(proofs.ProofError, match="UNKNOWN at 4"):
+        proofs.judge_agreement(5, cpsat_result(statuses={4: "UNKNOWN", 5: "OPTIMAL"}))
+
+
+def test_missing_empty_or_garbled_result_fails(tmp_path):
+    with pytest.raises(proofs.ProofError, match="no z3 result"):
+        proofs.read_json(str(tmp_path / "z3.json"), "z3 result")
+    empty = tmp_path / "empty.json"
+    empty.write_text("  \n")
+    with pytest.raises(proofs.ProofError, match="is empty"):
+        proofs.read_json(str(empty), "z3 result")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"width": 5,')
+    with pytest.raises(proofs.ProofError, match="not JSON"):
+        proofs.read_json(str(garbled), "z3 result")
+    with pytest.raises(proofs.ProofError):
+        proofs.judge_agreement(5, json.loads('{"tries": []}'))
