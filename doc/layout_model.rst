@@ -117,10 +117,14 @@ A solver's answer is a JSON object whose ``values`` map holds the integer ``W`` 
      - that pad is moved 0.07 um to the left, or to the right
    * - ``jn_{column}``
      - the column's gate line runs on through the middle
+   * - ``ct_{band}_{slot}``
+     - the node slot has a diffusion contact
    * - ``sg_{band}_{slot}``
      - a pfet contact has only its lowest licon
+   * - ``nw_{band}_{slot}``
+     - a pfet contact sits beside a device narrower than the band, so its licons are placed from the rail side down
    * - ``p{layer}_{v}_{level}_{net}``
-     - the net holds that point
+     - the net holds that point (a supply's points follow from its contacts and may be left out)
    * - ``mc_{v}_{level}_{net}``
      - an mcon of the net sits on that slot point
    * - ``ap_{net}_{k}_{level}``

@@ -8,7 +8,7 @@ FIRST_CONTACT = 260
 CONTACT_TO_GATE = 215
 LEVELS = 14
 
-NAME = re.compile(r"^(pl|fl|pd|sl|sr|jn|sg|nw|p0|p1|mc|ap)_(\d+(?:_\d+)*)$")
+NAME = re.compile(r"^(pl|fl|pd|sl|sr|jn|ct|sg|nw|p0|p1|mc|ap)_(\d+(?:_\d+)*)$")
 
 
 def columns_for(sites):
@@ -46,7 +46,7 @@ def mirrored(values, devices):
             return f"{'sr' if kind == 'sl' else 'sl'}_{n[0]}_{columns - 1 - n[1]}"
         if kind == "jn":
             return f"jn_{columns - 1 - n[0]}"
-        if kind in ("sg", "nw"):
+        if kind in ("ct", "sg", "nw"):
             return f"{kind}_{n[0]}_{columns - n[1]}"
         if kind in ("p0", "p1"):
             return f"{kind}_{lines - 1 - n[0]}_{n[1]}_{n[2]}"
@@ -77,7 +77,7 @@ def exchanged(values):
             return f"{kind}_{1 - n[0]}_{n[1]}"
         if kind == "jn":
             return f"jn_{n[0]}"
-        if kind in ("sg", "nw"):
+        if kind in ("ct", "sg", "nw"):
             return f"{kind}_{band[n[0]]}_{n[1]}"
         if kind in ("p0", "p1", "mc"):
             return f"{kind}_{n[0]}_{LEVELS - 1 - n[1]}_{n[2]}"

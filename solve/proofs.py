@@ -82,12 +82,12 @@ def prove(cell, spec, folder):
     # CP-SAT on its own
     cpsat_path = os.path.join(folder, "cpsat.json")
     instance = os.path.join(folder, "instance.json")
-    run([PYTHON, os.path.join(ROOT, "solve", "cpsat_run.py"), "--instance", instance, "--out", cpsat_path], "CP-SAT")
+    run([PYTHON, os.path.join(ROOT, "solve", "cpsat_run.py"), instance, "--out", cpsat_path], "CP-SAT")
     judge_agreement(width, read_json(cpsat_path, "CP-SAT result"))
 
     # each layout in the other's model, without its symmetry constraints
     run(
-        [PYTHON, os.path.join(ROOT, "solve", "cpsat_run.py"), "--instance", instance, "--pin", z3_path,
+        [PYTHON, os.path.join(ROOT, "solve", "cpsat_run.py"), instance, "--pin", z3_path,
          "--out", os.path.join(folder, "cpsat_pinned.json")],
         "z3's layout in CP-SAT's model",
     )

@@ -323,7 +323,8 @@ def solve(model_pattern, graph_pattern, low, high, rlimit, rounds, bound=None, c
 
 
 # Names of the layout's decisions in the solution format; everything else follows from them.
-DECISION = re.compile(r"^(pl|fl|pd|sl|sr|jn|sg|p0|p1|mc)_")
+DECISION = re.compile(r"^(pl|fl|pd|sl|sr|jn|ct|sg|nw|p0|p1|mc)_")
+ROUTED = re.compile(r"^(p0|p1|mc)_")
 
 
 def pin(model_path, graph_path, solution_path, rlimit, rounds):
@@ -337,7 +338,16 @@ def pin(model_path, graph_path, solution_path, rlimit, rounds):
         raise SolveError(f"{solution_path}: not a solution ({e})") from e
     ctx = z3.Context()
     s, sorts, _ = load(model_path, ctx)
-    decisions = [name for name, sort in sorts.items() if sort == "Bool" and DECISION.match(name)]
+    nets = load_graph(graph_path) if graph_path else []
+
+    # The supplies' points follow from their contacts, so only the routed nets' points, joins
+    # and mcons are fixed.
+    routed = {name for net in nets for name in net["points"]} | {via for net in nets for via, _, _ in net["vias"]}
+    decisions = [
+        name
+        for name, sort in sorts.items()
+        if sort == "Bool" and DECISION.match(name) and (not ROUTED.match(name) or name in routed)
+    ]
     unknown = sorted(name for name in values if DECISION.match(name) and sorts.get(name) != "Bool")
     if unknown:
         return {"width": width, "answer": "unsat", "reason": f"names not in this model: {', '.join(unknown[:5])}"}
@@ -345,7 +355,6 @@ def pin(model_path, graph_path, solution_path, rlimit, rounds):
     for name in decisions:
         literal = z3.Bool(name, ctx)
         s.add(literal if values.get(name) is True else z3.Not(literal))
-    nets = load_graph(graph_path) if graph_path else []
     s.set("rlimit", rlimit)
     verdict = s.check()
     result = {"width": width, "answer": str(verdict), "rlimit": rlimit_count(s)}
