@@ -13,14 +13,15 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library redraw check tests cargo-test python-test rails block bench-solve FORCE
+.PHONY: all setup library redraw check tests cargo-test python-test rails proofs block bench-solve FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
-	@$(STAGE) "solve, prove and draw" 12 $(MAKE) --no-print-directory -j$(JOBS) library
+	@$(STAGE) "solve, prove and draw" 8 $(MAKE) --no-print-directory -j$(JOBS) library
 
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
+	@$(STAGE) "proofs and CP-SAT cross-check" 4 $(MAKE) --no-print-directory proofs
 	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
 	@$(STAGE) "signoff run" 19 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
@@ -65,6 +66,10 @@ rails: $(CELLS:%=rails-%)
 
 rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
 	$(YAMUK) rails $^ yamuk__$*
+
+# every claimed width against its proof and against CP-SAT, apart from the drawn checks
+proofs: library
+	$(PYTHON) solve/proofs.py $(CELLS:%=cells/%.toml)
 
 # the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1
 block: library $(SITE_LEF)

@@ -100,7 +100,7 @@ A second reading of the plan found two cases that it did not cover yet.
 Grid model
 ----------
 
-A reader of the reworked "Placement and routing model" found five faults in the grid model, recorded as G1 to G5 under "Grid model" in *Design review of the architecture*. G1 and G5 belong to the proof and the CP-SAT runner, which are not built yet.
+A reader of the reworked "Placement and routing model" found five faults in the grid model, recorded as G1 to G5 under "Grid model" in *Design review of the architecture*.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - z3 keeps one of the four equal layouts of c2_1, and CP-SAT may return another, which pinned into z3's model is unsat, so a fixed seed would report a disagreement on every run.
      - serious
      - Each solution is pinned into the other model without its symmetry constraints.
-     - Not built yet: the CP-SAT runner and its test that pins a mirrored and a half-exchanged copy of a known layout (pending row yamuk-plan:solve:cpsat_agreement).
+     - ``test_own_mirrored_and_exchanged_copies_are_accepted`` in solve/tests/test_pin.py pins nand2's layout, its mirror, its halves exchanged and both into z3's model without the symmetry group, and the proof step pins each solver's layout into the other's model in ``make check``.
    * - G2
      - The lower gate channel mirrored about y = 2.72 lies at 4.095 to 4.465 um, so the pads of the upper half block tracks 11 to 13, not 9 to 11 as the plan said.
      - serious
@@ -135,7 +135,7 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - Contact spacing alone may set c2_1's width, so with poly.2 dropped the objective gains nothing and drc may pass by chance.
      - serious
      - The planted patch drops a spacing constraint that the width objective exploits on the cell it runs on.
-     - Not built yet: the fault entry (pending row yamuk-plan:fault:poly2_dropped).
+     - The fault tests/faults/poly2_dropped.patch, which drops poly.2 between pads and their neighbouring gate lines and pads. On c2_1 z3 keeps 5 sites but moves pads against their neighbours, and the drawn cell fails drc (three poly.2 markers in the kit's KLayout deck), and CP-SAT must refuse z3's layout in the proof step. Both are [[fault]] entries of signoff/yamuk.toml.
 
 Pins and the routed block
 -------------------------

@@ -15,7 +15,7 @@ make         # builds the default library into build/
 make check   # runs the tests and sign-off
 ```
 
-`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell that has a spec in cells/. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. `make check` runs cargo test, the Python tests in solve/tests and block/tests, the rail test of every built cell, the routed block (`make block`, below) and `signoff run signoff/yamuk.toml`, which judges the GDS and the block. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for c2_1 and for two instances kept with the bench cases in tests/cases/bench, a 14-device c2r_1 and the 26-device c2_8. A search that fails prints its reason in place of its table.
+`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell that has a spec in cells/. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. `make check` runs cargo test, the Python tests in solve/tests and block/tests, the rail test of every built cell, the proof step (`make proofs`, below), the routed block (`make block`, below) and `signoff run signoff/yamuk.toml`, which judges the GDS and the block. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for c2_1 and for two instances kept with the bench cases in tests/cases/bench, a 14-device c2r_1 and the 26-device c2_8. A search that fails prints its reason in place of its table.
 
 ### Routed block
 
@@ -36,6 +36,10 @@ The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures.
 | pin access | every pin reached |
 | detailed route | violations after iterations 0 to 3: 1, 1, 1, 0 |
 
+### Proof of the width
+
+Every width that the generator claims is proved minimal and found again by a second solver. z3's runner answers the full model one site narrower than its claim and writes both answers, with the model's size and the rlimit count, into build/solve/CELL/z3.json. `make proofs` (solve/proofs.py) then fails unless that narrower width is unsat, unless OR-Tools CP-SAT (solve/cpsat_run.py, a formulation of its own from the instance and doc/layout_model.rst) finds the same width with every narrower one infeasible, and unless each solver accepts the other's layout pinned into its own model without its symmetry constraints. The drawing uses z3's answer alone, so a broken SMT writer fails this step and the drawn checks separately.
+
 The document *Layout views* in doc/ describes the three views and the known differences between the GDS and the Magic view.
 
 ## Tools
@@ -43,7 +47,7 @@ The document *Layout views* in doc/ describes the three views and the known diff
 | tool | note |
 |---|---|
 | Rust 1.95 | cargo and rustc |
-| Python 3.11 with venv | z3-solver and pytest, pinned in solve/requirements.txt |
+| Python 3.11 with venv | z3-solver, ortools and pytest, pinned in solve/requirements.txt |
 | SKY130 PDK | in $PDK_ROOT |
 | Magic, Netgen, KLayout | run by signoff for DRC, extraction and LVS |
 | OpenROAD-flow-scripts | in $FLOW_HOME, for the routed block |
