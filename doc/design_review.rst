@@ -44,7 +44,7 @@ Findings
      - On a 0.23 µm slot grid c2_1 takes 5 sites (12.51 µm², 1.25 times maj3_1), where the kit's own geometry fits its three columns a band in 4 sites (10.01 µm²).
      - serious
      - Column order is abstract in the model, positions are integers on the 5 nm grid at the rule distances, and only the cell width is rounded up to whole sites.
-     - The z3 minimality proof at every cell build. The CP-SAT cross-check and the area table against maj3_1 are not built yet.
+     - The z3 proof one site under every claim and the CP-SAT cross-check in ``make proofs``. The area table against maj3_1 is not built yet.
    * - R7
      - At handover under load, G1 is still falling through the filter nfet when G2 rises. The peak of min(G1, G2) is 9.2% of VDD at 10 fF and 17.8% at 20 fF at tt, and 12.8% at 10 fF at the skewed section at 100 °C. The planned bench tested acquisition only.
      - serious
@@ -64,7 +64,7 @@ Findings
      - With poly.2 dropped from the SMT writer, z3 and CP-SAT disagreed and the build stopped before drawing, so signoff saw a crash or an old GDS instead of a DRC error.
      - minor
      - The drawing depends on z3's solution and unsat proof alone, and the CP-SAT agreement is a gated step of its own.
-     - Not built yet: the fault entry, which must fail drc and the agreement.
+     - The fault tests/faults/poly2_dropped.patch, as two [[fault]] entries of signoff/yamuk.toml: one must fail drc on the cell drawn from z3, the other ``make proofs``.
    * - R11
      - Yosys in the flow reads every Liberty with ``read_liberty -unit_delay -wb -ignore_miss_func`` and stops on a statetable output written as ``function : "IQ"``, which OpenSTA accepts.
      - minor
