@@ -46,7 +46,7 @@ $(SITE_LEF): $(YAMUK)
 # cells, one yamuk process each
 library: $(GDS) $(LEF)
 
-build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) .venv/.installed
+build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) solve/z3_run.py .venv/.installed
 	$(YAMUK) build $< --out build
 
 # every cell drawn again from its last z3 result, with no new solve
