@@ -272,12 +272,11 @@ impl Plan {
     /// One line a slot, for the stage's report: cell, orientation and both neighbours.
     pub fn summary(&self) -> String {
         let mut text = format!(
-            "core {} by {} sites ({} by {} um), {} rows\n",
+            "core {} sites by {} rows ({} by {} um)\n",
             self.core_sites,
             self.core_rows,
             um(self.core_sites * SITE_W),
-            um(self.core_rows * ROW_H),
-            self.core_rows
+            um(self.core_rows * ROW_H)
         );
         for slot in &self.slots {
             let _ = writeln!(

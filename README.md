@@ -27,7 +27,7 @@ The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures.
 
 | figure | value |
 |---|---|
-| core | 63 by 11 sites, 28.98 by 29.92 um |
+| core | 63 sites by 11 rows, 28.98 by 29.92 um |
 | yamuk__c2_1 | 20: 9 in R0, 3 in MY, 2 in MX, 6 in R180, of which one in each orientation is fixed between inv_1 and nand2_1 |
 | sky130_fd_sc_hd__inv_1 | 24 |
 | sky130_fd_sc_hd__nand2_1 | 8 |
