@@ -59,9 +59,10 @@ def judge_agreement(z3_width, cpsat_result):
     except (KeyError, TypeError, ValueError) as e:
         raise ProofError(f"CP-SAT's result has no width ({e})") from e
     for attempt in tries:
-        expected = "INFEASIBLE" if attempt.get("width") < width else None
-        if expected and attempt.get("status") != expected:
-            raise ProofError(f"CP-SAT answered {attempt.get('status')} at {attempt.get('width')} sites, below its width")
+        if not isinstance(attempt, dict) or not isinstance(attempt.get("width"), int):
+            raise ProofError(f"CP-SAT's result has a try without a width: {attempt!r}")
+        if attempt["width"] < width and attempt.get("status") != "INFEASIBLE":
+            raise ProofError(f"CP-SAT answered {attempt.get('status')} at {attempt['width']} sites, below its width")
     if width != z3_width:
         raise ProofError(f"z3 claims {z3_width} sites and CP-SAT finds {width}")
     return width

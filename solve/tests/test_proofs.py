@@ -72,3 +72,5 @@ def test_missing_empty_or_garbled_result_fails(tmp_path):
         proofs.read_json(str(garbled), "z3 result")
     with pytest.raises(proofs.ProofError):
         proofs.judge_agreement(5, json.loads('{"tries": []}'))
+    with pytest.raises(proofs.ProofError, match="without a width"):
+        proofs.judge_agreement(5, json.loads('{"width": 5, "tries": [{"status": "INFEASIBLE"}]}'))
