@@ -143,16 +143,15 @@ def write_unrouted(root, out, cores, results):
     ).returncode
     if status != 0:
         raise FlowError(f"openroad could not write the placed block from {results / PLACED}")
-    shutil.copy(results / PLACED, results / FINAL[0])
     if flow_make(root, out, cores, ["do-gds"], "unrouted_gds.log") != 0 or not (results / FINAL[1]).exists():
         raise FlowError(f"the flow could not write the placed block's GDS; see {out / 'unrouted_gds.log'}")
 
 
-def publish(out, results):
+def publish(out, odb, gds):
     final = out / "final"
     final.mkdir(parents=True, exist_ok=True)
-    for name in FINAL:
-        shutil.copy(results / name, final / f"{DESIGN}{Path(name).suffix}")
+    shutil.copy(odb, final / f"{DESIGN}.odb")
+    shutil.copy(gds, final / f"{DESIGN}.gds")
 
 
 def dump_instances(odb, target):
@@ -193,7 +192,7 @@ def main():
         if not (results / PLACED).exists():
             raise FlowError(f"{results / PLACED} is missing")
         write_unrouted(Path(__file__).resolve().parent.parent, out, arguments.cores, results)
-        publish(out, results)
+        publish(out, results / PLACED, results / FINAL[1])
         print(f"the placed block, unrouted, is written to {out / 'final'} for signoff's routed check")
         return 0
 
@@ -207,7 +206,7 @@ def main():
     if not iterations:
         raise FlowError(f"{route_log} holds no detailed-route iteration")
     print("detailed route, violations after each iteration: " + ", ".join(f"{i}: {n}" for i, n in iterations))
-    publish(out, results)
+    publish(out, results / FINAL[0], results / FINAL[1])
     return 0
 
 

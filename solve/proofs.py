@@ -76,7 +76,7 @@ def run(command, what):
     return finished.stdout
 
 
-def prove(cell, spec, folder):
+def prove(spec, folder):
     z3_path = os.path.join(folder, "z3.json")
     width = judge_proof(read_json(z3_path, "z3 result"))
 
@@ -113,7 +113,7 @@ def main(argv=None):
     for spec in args.specs:
         cell = os.path.splitext(os.path.basename(spec))[0]
         try:
-            width = prove(cell, spec, os.path.join(args.build, "solve", cell))
+            width = prove(spec, os.path.join(args.build, "solve", cell))
         except ProofError as e:
             print(f"proofs: {cell}: {e}", file=sys.stderr, flush=True)
             failed += 1
