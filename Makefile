@@ -17,13 +17,13 @@ LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
-	@$(STAGE) "solve, prove and draw" 8 $(MAKE) --no-print-directory -j$(JOBS) library
+	@$(STAGE) "solve, prove and draw" 12 $(MAKE) --no-print-directory -j$(JOBS) library
 
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
 	@$(STAGE) "proofs and CP-SAT cross-check" 4 $(MAKE) --no-print-directory proofs
 	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
-	@$(STAGE) "signoff run" 19 signoff run signoff/yamuk.toml; status=$$?; \
+	@$(STAGE) "signoff run" 21 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
 	cat signoff/pending; exit $$status
 

@@ -11,6 +11,7 @@
 use crate::instance::{Instance, NetKind};
 use crate::template as t;
 use std::fmt::Write;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// Constraint groups of the model, in the order they are written.
 pub const GROUPS: [&str; 17] = [
@@ -916,19 +917,23 @@ fn ends(smt: &mut Smt, grid: &Grid) {
             let mut next: Vec<String> =
                 grid.neighbours(layer, v, l).iter().map(|&(w, m)| point(layer, w, m, n)).collect();
             next.push(grid.via(v, l, n));
-            let mut pairs = Vec::new();
-            for i in 0..next.len() {
-                for j in i + 1..next.len() {
-                    pairs.push(and(&[next[i].clone(), next[j].clone()]));
-                }
-            }
+            // two of the ways out, written as one clause for each way: the others hold one
+            let next: Vec<String> = next.into_iter().filter(|x| x != "false").collect();
+            let mut free = vec![not(&point(layer, v, l, n))];
             if layer == 0 {
-                pairs.push(terminal(v, l, n));
-                if grid.instance.nets[n].pin && t::ACCESS_LEVELS.contains(&l) {
-                    pairs.extend(next.iter().cloned());
+                free.push(terminal(v, l, n));
+            }
+            let single = layer == 0 && grid.instance.nets[n].pin && t::ACCESS_LEVELS.contains(&l);
+            let mut all = free.clone();
+            all.extend(next.iter().cloned());
+            smt.assert(&or(&all));
+            if !single {
+                for skip in 0..next.len() {
+                    let mut clause = free.clone();
+                    clause.extend(next.iter().enumerate().filter(|&(i, _)| i != skip).map(|(_, x)| x.clone()));
+                    smt.assert(&or(&clause));
                 }
             }
-            smt.assert(&implies(&point(layer, v, l, n), &or(&pairs)));
 
             let step = 1;
             if has_point(layer, v, l) && v + step < grid.lines {
@@ -976,49 +981,100 @@ fn boundary(grid: &Grid, n: usize, within: &dyn Fn(usize, usize, usize) -> bool)
 /// the regions of the pieces that an answer leaves apart, until every net is in one piece.
 fn partitions(smt: &mut Smt, grid: &Grid, terminals: &Terminals) {
     smt.comment("partitions");
-    let halves = [(0, t::LEVELS.len() / 2 - 1), (t::LEVELS.len() / 2, t::LEVELS.len() - 1)];
-    let mut shapes: Vec<Box<dyn Fn(usize, usize, usize) -> bool>> = Vec::new();
+    let middle = t::LEVELS.len() / 2;
+    let half = |l: usize| usize::from(l >= middle);
+    let halves = [(0, middle - 1), (middle, t::LEVELS.len() - 1)];
+    // A shape is a region of the grid, and which terminals lie in it is read from the lines
+    // and halves it covers (Lines) or from the levels (Levels).
+    enum Side {
+        Lines,
+        Levels,
+    }
+    let mut shapes: Vec<(Side, Box<dyn Fn(usize, usize, usize) -> bool>)> = Vec::new();
     for k in 0..grid.lines - 1 {
-        shapes.push(Box::new(move |_, v, _| v <= k));
+        shapes.push((Side::Lines, Box::new(move |_, v, _| v <= k)));
     }
     for k in 0..grid.levels - 1 {
-        shapes.push(Box::new(move |_, _, l| l <= k));
+        shapes.push((Side::Levels, Box::new(move |_, _, l| l <= k)));
     }
     for first in 0..grid.lines {
         for last in first..grid.lines {
             for (low, high) in halves {
-                shapes.push(Box::new(move |_, v, l| first <= v && v <= last && low <= l && l <= high));
+                shapes.push((Side::Lines, Box::new(move |_, v, l| first <= v && v <= last && low <= l && l <= high)));
             }
         }
     }
     for &n in &grid.routed {
-        for (index, within) in shapes.iter().enumerate() {
-            let boundary = boundary(grid, n, within.as_ref());
-            let mut inner = Vec::new();
-            let mut outer = Vec::new();
-            for v in 0..grid.lines {
-                for l in 0..grid.levels {
-                    if terminals.reasons[v][l][n].is_empty() {
-                        continue;
+        // The net has a terminal on line v in half h (tl), or on level l (tv), and it holds a
+        // point there (hl, hv). Every shape's sides are read from these.
+        let mut terminal_at = vec![vec![false; grid.levels]; grid.lines];
+        let mut named = BTreeSet::new();
+        let mut feed = |smt: &mut Smt, from: &str, to: String| {
+            if named.insert(to.clone()) {
+                smt.boolean(&to);
+            }
+            smt.assert(&implies(from, &to));
+        };
+        for v in 0..grid.lines {
+            for l in 0..grid.levels {
+                if !terminals.reasons[v][l][n].is_empty() {
+                    terminal_at[v][l] = true;
+                    feed(smt, &terminal(v, l, n), format!("tl_{v}_{}_{n}", half(l)));
+                    feed(smt, &terminal(v, l, n), format!("tv_{l}_{n}"));
+                }
+                for layer in 0..2 {
+                    if has_point(layer, v, l) {
+                        feed(smt, &point(layer, v, l, n), format!("hl_{v}_{}_{n}", half(l)));
+                        feed(smt, &point(layer, v, l, n), format!("hv_{l}_{n}"));
                     }
-                    if within(0, v, l) { inner.push(terminal(v, l, n)) } else { outer.push(terminal(v, l, n)) }
                 }
             }
-            if inner.is_empty() || outer.is_empty() {
-                continue;
+        }
+        for (index, (side, within)) in shapes.iter().enumerate() {
+            // (kind, inside): terminals and held points on each side of the shape
+            let mut sides: BTreeMap<(char, bool), Vec<String>> = BTreeMap::new();
+            let mut any_terminal = [false; 2];
+            match side {
+                Side::Lines => {
+                    for v in 0..grid.lines {
+                        for (h, &(low, high)) in halves.iter().enumerate() {
+                            let inside = within(0, v, low);
+                            if (low..=high).any(|l| terminal_at[v][l]) {
+                                sides.entry(('t', inside)).or_default().push(format!("tl_{v}_{h}_{n}"));
+                                any_terminal[usize::from(inside)] = true;
+                            }
+                            sides.entry(('h', inside)).or_default().push(format!("hl_{v}_{h}_{n}"));
+                        }
+                    }
+                }
+                Side::Levels => {
+                    for l in 0..grid.levels {
+                        let inside = within(0, 0, l);
+                        if (0..grid.lines).any(|v| terminal_at[v][l]) {
+                            sides.entry(('t', inside)).or_default().push(format!("tv_{l}_{n}"));
+                            any_terminal[usize::from(inside)] = true;
+                        }
+                        sides.entry(('h', inside)).or_default().push(format!("hv_{l}_{n}"));
+                    }
+                }
             }
-            let (a, b) = (format!("pi_{index}_{n}"), format!("po_{index}_{n}"));
-            smt.boolean(&a);
-            smt.boolean(&b);
-            for term in &inner {
-                smt.assert(&implies(term, &a));
+            let boundary = boundary(grid, n, within.as_ref());
+            // a held point on one side and a terminal on the other: the net crosses
+            for (inside, tag) in [(true, "pi"), (false, "po")] {
+                if !any_terminal[usize::from(!inside)] {
+                    continue;
+                }
+                let (held, term) = (format!("{tag}h_{index}_{n}"), format!("{tag}t_{index}_{n}"));
+                for name in &sides[&('h', inside)] {
+                    feed(smt, name, held.clone());
+                }
+                for name in &sides[&('t', !inside)] {
+                    feed(smt, name, term.clone());
+                }
+                let mut cut = vec![not(&held), not(&term)];
+                cut.extend(boundary.iter().map(|&(layer, v, l)| point(layer, v, l, n)));
+                smt.assert(&or(&cut));
             }
-            for term in &outer {
-                smt.assert(&implies(term, &b));
-            }
-            let mut cut = vec![not(&a), not(&b)];
-            cut.extend(boundary.iter().map(|&(layer, v, l)| point(layer, v, l, n)));
-            smt.assert(&or(&cut));
         }
     }
 }
