@@ -6,7 +6,7 @@ drive = 1
 
 [[stage]]
 output = "SN"
-pull_down = "RESET_B*(A*B + Q*(A + B))"
+pull_down = "(A*B + Q*(A + B))*RESET_B"
 pull_up = "A*B + Q*(A + B) + RESET_B"
 
 [[stage]]
