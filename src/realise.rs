@@ -358,22 +358,34 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
     }
     // A contact's li1 reaches a little past its last level. A wire that leaves that level along
     // the band and then turns past the contact would leave a notch under li.3 between the two,
-    // so the wire is widened to the contact's extent where it is the shorter.
-    for shape in drawing.shapes.iter_mut() {
-        let r = shape.rect;
-        if shape.layer != Layer::Li1 || r.height() != t::LI_W || r.width() <= t::LI_W {
-            continue;
-        }
-        for (strap, net) in &straps {
-            if shape.net.as_deref() != Some(net.as_str()) || !(strap.x0 < r.x1 && r.x0 < strap.x1 && strap.y0 <= r.y1 && r.y0 <= strap.y1) {
+    // so the wire is widened to the contact's extent where it is the shorter, and so is the rest
+    // of its run along the level, to avoid moving the notch to the next turn.
+    let mut extents: Vec<(Rect, String)> = straps.clone();
+    loop {
+        let mut widened = false;
+        for shape in drawing.shapes.iter_mut() {
+            let r = shape.rect;
+            if shape.layer != Layer::Li1 || r.height() != t::LI_W || r.width() <= t::LI_W {
                 continue;
             }
-            if strap.y1 > r.y1 && strap.y1 - r.y1 < t::LI_SPACE {
-                shape.rect.y1 = strap.y1;
+            for (extent, net) in &extents {
+                if shape.net.as_deref() != Some(net.as_str()) || !(extent.x0 < r.x1 && r.x0 < extent.x1 && extent.y0 <= r.y1 && r.y0 <= extent.y1) {
+                    continue;
+                }
+                if extent.y1 > shape.rect.y1 && extent.y1 - r.y1 < t::LI_SPACE {
+                    shape.rect.y1 = extent.y1;
+                }
+                if extent.y0 < shape.rect.y0 && r.y0 - extent.y0 < t::LI_SPACE {
+                    shape.rect.y0 = extent.y0;
+                }
             }
-            if strap.y0 < r.y0 && r.y0 - strap.y0 < t::LI_SPACE {
-                shape.rect.y0 = strap.y0;
+            if shape.rect != r {
+                extents.push((shape.rect, shape.net.clone().unwrap_or_default()));
+                widened = true;
             }
+        }
+        if !widened {
+            break;
         }
     }
 
