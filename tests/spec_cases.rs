@@ -104,6 +104,27 @@ fn c2_1_matches_the_hand_written_reference() {
     assert_eq!(cdl::parse(&text).unwrap(), generated);
 }
 
+// The other central cells and their references
+
+fn matches_its_reference(spec: &str, reference: &str, devices: usize) {
+    let generated = spec::build(&repository(spec)).unwrap();
+    let reference = cdl::read(&repository(reference)).unwrap();
+    assert_eq!(generated.devices.len(), devices, "{spec}");
+    assert_eq!(reference.devices.len(), devices, "{spec}");
+    cdl::same_netlist(&generated, &reference).unwrap();
+    cdl::same_netlist(&reference, &generated).unwrap();
+}
+
+#[test]
+fn c2_2_matches_the_hand_written_reference() {
+    matches_its_reference("cells/c2_2.toml", "tests/cases/yamuk__c2_2.cdl", 14);
+}
+
+#[test]
+fn c2_4_matches_the_hand_written_reference() {
+    matches_its_reference("cells/c2_4.toml", "tests/cases/yamuk__c2_4.cdl", 18);
+}
+
 #[test]
 fn same_netlist_ignores_names_and_diffusion_order() {
     let reference = cdl::read(&repository("tests/cases/yamuk__c2_1.cdl")).unwrap();
