@@ -126,6 +126,36 @@ fn c2_4_matches_the_hand_written_reference() {
 }
 
 #[test]
+fn ac2p_1_matches_the_hand_written_reference() {
+    matches_its_reference("cells/ac2p_1.toml", "tests/cases/yamuk__ac2p_1.cdl", 8);
+}
+
+#[test]
+fn ac2p_1_with_a_and_p_swapped_on_one_device_does_not_match() {
+    let generated = spec::build(&repository("cells/ac2p_1.toml")).unwrap();
+    let reference = cdl::read(&repository("tests/cases/yamuk__ac2p_1.cdl")).unwrap();
+    let mut tried = Vec::new();
+    for (number, device) in reference.devices.iter().enumerate() {
+        let other = match device.gate.as_str() {
+            "A" => "P",
+            "P" => "A",
+            _ => continue,
+        };
+        let mut swapped = reference.clone();
+        swapped.devices[number].gate = other.to_string();
+        assert!(cdl::same_netlist(&generated, &swapped).is_err(), "M{} gated by {other}", device.name);
+        assert!(cdl::same_netlist(&swapped, &generated).is_err(), "M{} gated by {other}", device.name);
+        tried.push(device.name.as_str());
+    }
+    assert_eq!(tried, ["Na", "Np", "Pa", "Pp"]);
+
+    let mut swapped = reference.clone();
+    swapped.devices.iter_mut().find(|device| device.name == "Na").unwrap().gate = "P".to_string();
+    let difference = cdl::same_netlist(&generated, &swapped).unwrap_err();
+    assert!(difference.contains("MNa (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15, gate P, between SN and nda"), "{difference}");
+}
+
+#[test]
 fn same_netlist_ignores_names_and_diffusion_order() {
     let reference = cdl::read(&repository("tests/cases/yamuk__c2_1.cdl")).unwrap();
     let mut flipped = reference.clone();
