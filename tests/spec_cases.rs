@@ -131,6 +131,11 @@ fn ac2p_1_matches_the_hand_written_reference() {
 }
 
 #[test]
+fn c2r_1_matches_the_hand_written_reference() {
+    matches_its_reference("tests/cases/c2r_1.toml", "tests/cases/yamuk__c2r_1.cdl", 14);
+}
+
+#[test]
 fn ac2p_1_with_a_and_p_swapped_on_one_device_does_not_match() {
     let generated = spec::build(&repository("cells/ac2p_1.toml")).unwrap();
     let reference = cdl::read(&repository("tests/cases/yamuk__ac2p_1.cdl")).unwrap();
