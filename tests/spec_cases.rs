@@ -104,6 +104,62 @@ fn c2_1_matches_the_hand_written_reference() {
     assert_eq!(cdl::parse(&text).unwrap(), generated);
 }
 
+// The other central cells and their references
+
+fn matches_its_reference(spec: &str, reference: &str, devices: usize) {
+    let generated = spec::build(&repository(spec)).unwrap();
+    let reference = cdl::read(&repository(reference)).unwrap();
+    assert_eq!(generated.devices.len(), devices, "{spec}");
+    assert_eq!(reference.devices.len(), devices, "{spec}");
+    cdl::same_netlist(&generated, &reference).unwrap();
+    cdl::same_netlist(&reference, &generated).unwrap();
+}
+
+#[test]
+fn c2_2_matches_the_hand_written_reference() {
+    matches_its_reference("cells/c2_2.toml", "tests/cases/yamuk__c2_2.cdl", 14);
+}
+
+#[test]
+fn c2_4_matches_the_hand_written_reference() {
+    matches_its_reference("cells/c2_4.toml", "tests/cases/yamuk__c2_4.cdl", 18);
+}
+
+#[test]
+fn ac2p_1_matches_the_hand_written_reference() {
+    matches_its_reference("cells/ac2p_1.toml", "tests/cases/yamuk__ac2p_1.cdl", 8);
+}
+
+#[test]
+fn c2r_1_matches_the_hand_written_reference() {
+    matches_its_reference("tests/cases/c2r_1.toml", "tests/cases/yamuk__c2r_1.cdl", 14);
+}
+
+#[test]
+fn ac2p_1_with_a_and_p_swapped_on_one_device_does_not_match() {
+    let generated = spec::build(&repository("cells/ac2p_1.toml")).unwrap();
+    let reference = cdl::read(&repository("tests/cases/yamuk__ac2p_1.cdl")).unwrap();
+    let mut tried = Vec::new();
+    for (number, device) in reference.devices.iter().enumerate() {
+        let other = match device.gate.as_str() {
+            "A" => "P",
+            "P" => "A",
+            _ => continue,
+        };
+        let mut swapped = reference.clone();
+        swapped.devices[number].gate = other.to_string();
+        assert!(cdl::same_netlist(&generated, &swapped).is_err(), "M{} gated by {other}", device.name);
+        assert!(cdl::same_netlist(&swapped, &generated).is_err(), "M{} gated by {other}", device.name);
+        tried.push(device.name.as_str());
+    }
+    assert_eq!(tried, ["Na", "Np", "Pa", "Pp"]);
+
+    let mut swapped = reference.clone();
+    swapped.devices.iter_mut().find(|device| device.name == "Na").unwrap().gate = "P".to_string();
+    let difference = cdl::same_netlist(&generated, &swapped).unwrap_err();
+    assert!(difference.contains("MNa (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15, gate P, between SN and nda"), "{difference}");
+}
+
 #[test]
 fn same_netlist_ignores_names_and_diffusion_order() {
     let reference = cdl::read(&repository("tests/cases/yamuk__c2_1.cdl")).unwrap();
