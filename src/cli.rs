@@ -1,6 +1,6 @@
 //! The yamuk command line.
 
-use crate::{block, cdl, gds, instance, lef, liberty, mag, model, rails, realise, spec, util};
+use crate::{block, cdl, gds, instance, lef, liberty, library, mag, model, rails, realise, spec, util};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -15,7 +15,8 @@ const USAGE: &str = "usage:
   yamuk site --out FILE                            the yamuk_double site LEF
   yamuk rails GDS LEF CELL                         the rail test of a built cell
   yamuk block CELL.toml... --lef-dir DIR --out DIR the routed block's netlist, flow hooks and
-                                                   provisional Liberty, from every spec and its LEF";
+                                                   provisional Liberty, from every spec and its LEF
+  yamuk library-list CELL.toml... --out FILE       signoff's cell list, from every spec";
 
 /// z3's resource limit for one width, a count, so that every machine gives the same answer.
 pub const DEFAULT_RLIMIT: u64 = 4_000_000_000;
@@ -91,6 +92,14 @@ fn dispatch(args: &[String]) -> Result<(), String> {
                 return Err(USAGE.into());
             }
             write_block(&specs, &lef_dir, &out)
+        }
+        "library-list" => {
+            let specs: Vec<&Path> = rest.iter().take_while(|a| !a.starts_with("--")).map(Path::new).collect();
+            let out = option(rest, "--out")?.ok_or(USAGE)?;
+            if specs.is_empty() {
+                return Err(USAGE.into());
+            }
+            write_text(Path::new(&out), &library::text(&specs, Path::new("."))?)
         }
         _ => Err(USAGE.into()),
     }

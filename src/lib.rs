@@ -8,6 +8,7 @@ pub mod instance;
 pub mod layout;
 pub mod lef;
 pub mod liberty;
+pub mod library;
 pub mod mag;
 pub mod model;
 pub mod netlist;
