@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library redraw check tests cargo-test python-test rails proofs block bench-solve FORCE
+.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs block bench-solve FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -43,11 +43,16 @@ $(YAMUK): FORCE
 $(SITE_LEF): $(YAMUK)
 	$(YAMUK) site --out $@
 
-# cells, one yamuk process each
-library: $(GDS) $(LEF)
+# cells, one yamuk process each, and signoff's list of them
+library: $(GDS) $(LEF) cell-list
 
 build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) solve/z3_run.py .venv/.installed
 	$(YAMUK) build $< --out build
+
+# Written on every make, because a reference CDL added to tests/cases changes it as well as a
+# spec does.
+cell-list: $(YAMUK)
+	$(YAMUK) library-list $(CELLS:%=cells/%.toml) --out signoff/yamuk-library.toml
 
 # every cell drawn again from its last z3 result, with no new solve
 redraw: $(YAMUK)
