@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library redraw check tests cargo-test python-test rails proofs block bench-solve FORCE
+.PHONY: all setup library redraw check tests cargo-test python-test rails proofs block bench-solve area FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -79,3 +79,8 @@ block: library $(SITE_LEF)
 # z3 search figures for c2_1 and for the c2r_1 and c2_8 bench instances
 bench-solve: $(YAMUK) .venv/.installed
 	$(PYTHON) solve/bench_solve.py
+
+# doc/area.rst from the committed LEF files, naming the run that makes it
+# (make area RUN="CI run of .ci/run at COMMIT")
+area: $(YAMUK)
+	$(YAMUK) area --run "$(RUN)" --out doc/area.rst

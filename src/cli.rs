@@ -1,6 +1,6 @@
 //! The yamuk command line.
 
-use crate::{block, cdl, gds, instance, lef, liberty, mag, model, rails, realise, spec, util};
+use crate::{area, block, cdl, gds, instance, lef, liberty, mag, model, rails, realise, spec, util};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -15,7 +15,9 @@ const USAGE: &str = "usage:
   yamuk site --out FILE                            the yamuk_double site LEF
   yamuk rails GDS LEF CELL                         the rail test of a built cell
   yamuk block CELL.toml... --lef-dir DIR --out DIR the routed block's netlist, flow hooks and
-                                                   provisional Liberty, from every spec and its LEF";
+                                                   provisional Liberty, from every spec and its LEF
+  yamuk area --run RUN --out FILE [--lef-dir DIR]  the area table of every committed cell LEF against
+                                                   the kit's maj3, naming RUN as the run that made it";
 
 /// z3's resource limit for one width, a count, so that every machine gives the same answer.
 pub const DEFAULT_RLIMIT: u64 = 4_000_000_000;
@@ -91,6 +93,14 @@ fn dispatch(args: &[String]) -> Result<(), String> {
                 return Err(USAGE.into());
             }
             write_block(&specs, &lef_dir, &out)
+        }
+        "area" => {
+            let run = option(rest, "--run")?.ok_or("area: --run must name the run that makes the table")?;
+            let out = option(rest, "--out")?.ok_or(USAGE)?;
+            let lef_dir = PathBuf::from(option(rest, "--lef-dir")?.unwrap_or("lef".into()));
+            let kit_lef = area::kit_lef(std::env::var("PDK_ROOT").ok())?;
+            let rows = area::rows(&area::cell_lefs(&lef_dir)?, &kit_lef)?;
+            write_text(Path::new(&out), &area::document(&rows, &run)?)
         }
         _ => Err(USAGE.into()),
     }
