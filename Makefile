@@ -74,7 +74,7 @@ rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
 
 # every claimed width against its proof and against CP-SAT, apart from the drawn checks
 proofs: library
-	$(PYTHON) solve/proofs.py $(CELLS:%=cells/%.toml)
+	$(PYTHON) solve/proofs.py --jobs $(JOBS) $(CELLS:%=cells/%.toml)
 
 # the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1
 block: library $(SITE_LEF)

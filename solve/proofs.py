@@ -4,6 +4,7 @@ satisfiable with the full model one site narrower unsat, CP-SAT must find the sa
 own, and each solver must accept the other's layout pinned into its own model."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import subprocess
@@ -103,22 +104,30 @@ def prove(spec, folder):
     return width
 
 
+def judge(spec, build):
+    cell = os.path.splitext(os.path.basename(spec))[0]
+    try:
+        width = prove(spec, os.path.join(build, "solve", cell))
+    except ProofError as e:
+        return False, f"proofs: {cell}: {e}"
+    return True, f"proofs: {cell}: {width} sites, proved minimal in z3, found by CP-SAT, each layout accepted by the other"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("specs", nargs="+", help="cell specs whose build/solve results are judged")
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
+    parser.add_argument("--jobs", type=int, default=1, help="cells judged at once, each in its own solve folder")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
+    # Each cell's solvers run one thread each in the cell's own folder, so cells can go side by side.
     failed = 0
-    for spec in args.specs:
-        cell = os.path.splitext(os.path.basename(spec))[0]
-        try:
-            width = prove(spec, os.path.join(args.build, "solve", cell))
-        except ProofError as e:
-            print(f"proofs: {cell}: {e}", file=sys.stderr, flush=True)
-            failed += 1
-            continue
-        print(f"proofs: {cell}: {width} sites, proved minimal in z3, found by CP-SAT, each layout accepted by the other", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for passed, line in pool.map(lambda spec: judge(spec, args.build), args.specs):
+            print(line, file=sys.stdout if passed else sys.stderr, flush=True)
+            failed += not passed
     return 1 if failed else 0
 
 

@@ -74,3 +74,15 @@ def test_missing_empty_or_garbled_result_fails(tmp_path):
         proofs.judge_agreement(5, json.loads('{"tries": []}'))
     with pytest.raises(proofs.ProofError, match="without a width"):
         proofs.judge_agreement(5, json.loads('{"width": 5, "tries": [{"status": "INFEASIBLE"}]}'))
+
+
+def test_every_cell_is_judged_side_by_side_and_one_failure_fails_the_step(tmp_path, capsys):
+    specs = [str(tmp_path / "c2_1.toml"), str(tmp_path / "ac2p_1.toml")]
+    assert proofs.main(["--jobs", "2", "--build", str(tmp_path), *specs]) == 1
+    err = capsys.readouterr().err
+    assert "proofs: c2_1: " in err and "proofs: ac2p_1: " in err
+
+
+def test_no_jobs_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        proofs.main(["--jobs", "0", str(tmp_path / "c2_1.toml")])
