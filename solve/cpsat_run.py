@@ -620,8 +620,11 @@ class Layout:
                 self.m.add_bool_or(lone).only_enforce_if(here)
                 pin_end = layer == 0 and n in self.pins and l in ACCESS_LEVELS
                 if not pin_end:
-                    degree = sum(around) + (cut if cut is not None else 0) + (2 * a if a is not None else 0)
-                    self.m.add(degree >= 2).only_enforce_if(here)
+                    # two ways out, as one clause for each way: the others hold at least one
+                    ways = around + ([cut] if cut is not None else [])
+                    free = [~here] + ([a] if a is not None else [])
+                    for skip in range(len(ways)):
+                        self.m.add_bool_or(free + ways[:skip] + ways[skip + 1 :])
         if not self.on("squares"):
             return
         for layer in (0, 1):
