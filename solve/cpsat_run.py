@@ -916,13 +916,33 @@ def check_connected(inst, geo, values):
     return problems
 
 
-def search(inst, seed, limit, groups):
-    tries = []
+PLACEMENT_GROUPS = ("placement", "diffusion", "contacts", "breaks", "poly", "pads", "symmetry")
+
+
+def placement_bound(inst, seed, limit, groups):
+    """The least width that the placement groups allow, with the tries of the narrower widths,
+    which they refute. These groups are a relaxation of the full model, so a width they refute
+    is infeasible in the full model too."""
+    part = [g for g in groups if g in PLACEMENT_GROUPS]
+    refuted = []
     for sites in range(inst["min_sites"], inst["max_sites"] + 1):
+        layout = Layout(inst, sites, part)
+        solver, status, stats = solve(layout, seed, limit)
+        if status != "INFEASIBLE":
+            return sites, refuted
+        refuted.append({"width": sites, "status": status, "model": "placement", **stats, **model_size(layout)})
+    return None, refuted
+
+
+def search(inst, seed, limit, groups):
+    low, tries = placement_bound(inst, seed, limit, groups)
+    if low is None:
+        raise SearchError(f"no width up to {inst['max_sites']} sites is feasible", tries)
+    for sites in range(low, inst["max_sites"] + 1):
         layout = Layout(inst, sites, groups)
         size = model_size(layout)
         solver, status, stats = solve(layout, seed, limit)
-        tries.append({"width": sites, "status": status, **stats, **size})
+        tries.append({"width": sites, "status": status, "model": "full", **stats, **size})
         if status == "INFEASIBLE":
             continue
         if status in ("OPTIMAL", "FEASIBLE"):
@@ -1070,7 +1090,7 @@ def main(argv=None):
     }
     write_json(args.out, result)
     for t in tries:
-        print(f"W={t['width']} {t['status']} dtime {t['deterministic_time']} wall {t['seconds']} s, {t['rounds']} rounds, {t['cuts']} cuts, {t['variables']} variables, {t['constraints']} constraints")
+        print(f"W={t['width']} {t['model']} {t['status']} dtime {t['deterministic_time']} wall {t['seconds']} s, {t['rounds']} rounds, {t['cuts']} cuts, {t['variables']} variables, {t['constraints']} constraints")
     return 0
 
 

@@ -89,6 +89,23 @@ def test_break_costs_two_columns(instances, tmp_path):
     answer = json.loads((tmp_path / "answer.json").read_text())
     assert answer["width"] == 5
     assert answer["tries"][0]["status"] == "INFEASIBLE"
+    assert answer["tries"][0]["model"] == "placement"
+
+
+def test_placement_bound_refutes_the_narrow_width(instances, tmp_path):
+    # 4 sites hold 3 columns, too few for the break whatever the routing, so the placement
+    # groups refute 4 sites and the full model starts at 5
+    inst = cpsat_run.load_instance(break_instance(instances, tmp_path))
+    low, refuted = cpsat_run.placement_bound(inst, 1, 50.0, cpsat_run.GROUPS)
+    assert low == 5
+    assert [(t["width"], t["status"], t["model"]) for t in refuted] == [(4, "INFEASIBLE", "placement")]
+    low, refuted = cpsat_run.placement_bound(inst, 1, 50.0, [g for g in cpsat_run.GROUPS if g != "breaks"])
+    assert (low, refuted) == (4, [])
+
+
+def test_placement_bound_keeps_a_feasible_width(instances):
+    inst = cpsat_run.load_instance(instances["nand2"])
+    assert cpsat_run.placement_bound(inst, 1, 50.0, cpsat_run.GROUPS) == (inst["min_sites"], [])
 
 
 def test_symmetry_keeps_the_width(instances, tmp_path):
@@ -116,6 +133,17 @@ def test_bad_instance_fails(tmp_path, text):
     result = run(path, "--out", tmp_path / "answer.json")
     assert result.returncode == 2
     assert "cpsat_run:" in result.stderr
+    assert not (tmp_path / "answer.json").exists()
+
+
+def test_device_on_a_missing_net_fails(instances, tmp_path):
+    inst = json.loads(instances["inv"].read_text())
+    inst["devices"][0]["drain"] = len(inst["nets"])
+    path = tmp_path / "instance.json"
+    path.write_text(json.dumps(inst))
+    result = run(path, "--out", tmp_path / "answer.json")
+    assert result.returncode == 2
+    assert "does not exist" in result.stderr
     assert not (tmp_path / "answer.json").exists()
 
 

@@ -38,7 +38,7 @@ The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures.
 
 ### Proof of the width
 
-Every width that the generator claims is proved minimal and found again by a second solver. z3's runner answers the full model one site narrower than its claim and writes both answers, with the model's size and the rlimit count, into build/solve/CELL/z3.json. `make proofs` (solve/proofs.py) then fails unless that narrower width is unsat, unless OR-Tools CP-SAT (solve/cpsat_run.py, a formulation of its own from the instance and doc/layout_model.rst) finds the same width with every narrower one infeasible, and unless each solver accepts the other's layout pinned into its own model without its symmetry constraints. The drawing uses z3's answer alone, so a broken SMT writer fails this step and the drawn checks separately.
+Every width that the generator claims is proved minimal and found again by a second solver. z3's runner answers the full model one site narrower than its claim and writes both answers, with the model's size and the rlimit count, into build/solve/CELL/z3.json. `make proofs` (solve/proofs.py) then fails unless that narrower width is unsat, unless OR-Tools CP-SAT (solve/cpsat_run.py, a formulation of its own from the instance and doc/layout_model.rst) finds the same width with every narrower one infeasible, either in the placement groups alone or in the full model, and unless each solver accepts the other's layout pinned into its own model without its symmetry constraints. The drawing uses z3's answer alone, so a broken SMT writer fails this step and the drawn checks separately.
 
 The document *Layout views* in doc/ describes the three views and the known differences between the GDS and the Magic view.
 
