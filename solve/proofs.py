@@ -52,8 +52,9 @@ def judge_proof(z3_result):
     return width
 
 
-def judge_agreement(z3_width, cpsat_result):
-    """CP-SAT's own least width, which must equal z3's."""
+def judge_agreement(z3_width, cpsat_result, least=None):
+    """CP-SAT's own least width, which must equal z3's, with every width from the instance's
+    least one up to it tried."""
     try:
         width = int(cpsat_result["width"])
         tries = cpsat_result["tries"]
@@ -66,6 +67,10 @@ def judge_agreement(z3_width, cpsat_result):
             raise ProofError(f"CP-SAT answered {attempt.get('status')} at {attempt['width']} sites, below its width")
     if width != z3_width:
         raise ProofError(f"z3 claims {z3_width} sites and CP-SAT finds {width}")
+    if least is not None:
+        missing = sorted(set(range(least, width)) - {attempt["width"] for attempt in tries})
+        if missing:
+            raise ProofError(f"CP-SAT has no answer at {', '.join(map(str, missing))} sites, below its width")
     return width
 
 
@@ -85,7 +90,11 @@ def prove(spec, folder):
     cpsat_path = os.path.join(folder, "cpsat.json")
     instance = os.path.join(folder, "instance.json")
     run([PYTHON, os.path.join(ROOT, "solve", "cpsat_run.py"), instance, "--out", cpsat_path], "CP-SAT")
-    judge_agreement(width, read_json(cpsat_path, "CP-SAT result"))
+    try:
+        least = int(read_json(instance, "instance")["min_sites"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise ProofError(f"{instance}: no least width ({e})") from e
+    judge_agreement(width, read_json(cpsat_path, "CP-SAT result"), least)
 
     # each layout in the other's model, without its symmetry constraints
     run(

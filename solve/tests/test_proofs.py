@@ -86,3 +86,11 @@ def test_every_cell_is_judged_side_by_side_and_one_failure_fails_the_step(tmp_pa
 def test_no_jobs_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         proofs.main(["--jobs", "0", str(tmp_path / "c2_1.toml")])
+
+
+def test_a_width_left_out_below_cpsats_width_fails():
+    assert proofs.judge_agreement(5, cpsat_result(statuses={3: "INFEASIBLE", 4: "INFEASIBLE", 5: "OPTIMAL"}), 3) == 5
+    with pytest.raises(proofs.ProofError, match="no answer at 3 sites"):
+        proofs.judge_agreement(5, cpsat_result(), 3)
+    with pytest.raises(proofs.ProofError, match="no answer at 4 sites"):
+        proofs.judge_agreement(5, cpsat_result(statuses={3: "INFEASIBLE", 5: "OPTIMAL"}), 3)
