@@ -81,7 +81,7 @@ block: library $(SITE_LEF)
 	$(YAMUK) block $(CELLS:%=cells/%.toml) --lef-dir build/lef --out build/block
 	$(PYTHON) block/run.py --out build/block --cores $(JOBS)
 
-# z3 search figures for c2_1 and for the c2r_1 and c2_8 bench instances
+# z3 search figures for every cell of cells/ and for the c2r_1 and c2_8 bench instances
 bench-solve: $(YAMUK) .venv/.installed
 	$(PYTHON) solve/bench_solve.py
 

@@ -12,7 +12,17 @@ import time
 import z3_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = {"c2_1": "cells/c2_1.toml", "c2r_1": "tests/cases/bench/c2r_1.toml", "c2_8": "tests/cases/bench/c2_8.toml"}
+BENCH = {"c2r_1": "tests/cases/bench/c2r_1.toml", "c2_8": "tests/cases/bench/c2_8.toml"}
+
+
+def library_cells():
+    """Every cell of cells/, then the bench instances."""
+    folder = os.path.join(ROOT, "cells")
+    names = sorted(os.path.splitext(name)[0] for name in os.listdir(folder) if name.endswith(".toml"))
+    return {**{name: f"cells/{name}.toml" for name in names}, **BENCH}
+
+
+CELLS = library_cells()
 YAMUK = "target/release/yamuk"
 OUT = "build/bench"
 RLIMIT = 4_000_000_000
