@@ -21,7 +21,7 @@ make check   # runs the tests and sign-off
 
 `make block` places and routes a block of the whole library with OpenROAD-flow-scripts on sky130hd, so that every cell is judged by the router as our users' flows will judge it. `yamuk block` writes the block from cells/ and the built LEFs into build/block: its netlist, the floorplan hooks, the core size and a provisional Liberty (area, pins, statetable and input capacitance from the drawn gate area, no timing). That Liberty exists only for the block and is never the library's. block/cells/config.mk holds the rest of the flow's settings, and block/run.py runs the flow in build/block/flow.
 
-Every cell is placed by the floorplan hook in R0, MY, MX and R180, each time with sky130_fd_sc_hd__inv_1 on its left and sky130_fd_sc_hd__nand2_1 on its right in both rows, at fixed origins and FIRM. Around them the flow places a Muller pipeline of 16 c2_1 with a kit inverter on each acknowledge. The hook connects the supplies before it puts set_dont_touch on every yamuk instance and every fixed kit cell. The core is at least 63 sites by 11 rows, which the power grid needs, and grows by double rows as cells are added. block/run.py copies the routed database and GDS to build/block/final, which signoff's routed check reads. When the router stops at pin access, it prints the pins that have no access point and writes the placed block there unrouted instead, so that the routed check runs and fails on its open nets. A check that finds no file is no catch for a planted fault, so the files are never just left absent.
+Every cell is placed by the floorplan hook in R0, MY, MX and R180, each time with sky130_fd_sc_hd__inv_1 on its left and sky130_fd_sc_hd__nand2_1 on its right in both rows, at fixed origins and FIRM, with a sky130_fd_sc_hd__tapvpwrvgnd_1 in each row on the left of the inverters. The platform's tapcell step skips a place that a fixed cell covers, and with four cells it left a double row of slots with no tap within the 15 um of LU.2 and LU.3, so every slot brings its own. Around them the flow places a Muller pipeline of 16 c2_1 with a kit inverter on each acknowledge. The hook connects the supplies before it puts set_dont_touch on every yamuk instance and every fixed kit cell. The core is at least 63 sites by 11 rows, which the power grid needs, and grows by double rows as cells are added. block/run.py copies the routed database and GDS to build/block/final, which signoff's routed check reads. When the router stops at pin access, it prints the pins that have no access point and writes the placed block there unrouted instead, so that the routed check runs and fails on its open nets. A check that finds no file is no catch for a planted fault, so the files are never just left absent.
 
 The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures. The block stage took 2:03 against its budget of 6 minutes.
 
