@@ -44,7 +44,7 @@ Findings
      - On a 0.23 µm slot grid c2_1 takes 5 sites (12.51 µm², 1.25 times maj3_1), where the kit's own geometry fits its three columns a band in 4 sites (10.01 µm²).
      - serious
      - Column order is abstract in the model, positions are integers on the 5 nm grid at the rule distances, and only the cell width is rounded up to whole sites.
-     - The z3 proof one site under every claim and the CP-SAT cross-check in ``make proofs``. The area table against maj3_1 is not built yet.
+     - The z3 proof one site under every claim and the CP-SAT cross-check in ``make proofs``. The area table against maj3_1, maj3_2 and maj3_4 is doc/area.rst, written by ``yamuk area`` from the committed LEF files.
    * - R7
      - At handover under load, G1 is still falling through the filter nfet when G2 rises. The peak of min(G1, G2) is 9.2% of VDD at 10 fF and 17.8% at 20 fF at tt, and 12.8% at 10 fF at the skewed section at 100 °C. The planned bench tested acquisition only.
      - serious
@@ -170,7 +170,7 @@ A block of the 5-site c2_1 stopped at OpenROAD's pin access, and a reader of the
      - A spec dropped into cells/ is built and listed for signoff, but a hand-written block has no instance of it, so routed fails, and a c2_8 spec kept in cells/ for the benchmark would stop ``make`` for 20 minutes.
      - serious
      - The block's netlist, hooks and core are written by ``yamuk block`` from cells/, the Makefile builds every spec in cells/, and bench specs stay in tests/cases/bench.
-     - The block in ``make check``. signoff's own cell list in signoff/yamuk-library.toml is still written by hand (pending row yamuk-plan:cell:list).
+     - The block in ``make check``. signoff's cell list in signoff/yamuk-library.toml is written by ``yamuk library-list`` from cells/ in every ``make``, and a cargo test in src/library.rs holds the committed file to what the generator writes.
    * - P4
      - The flow reads every cell's Liberty, and a hand-written stub would go stale when a width changes or fail the rebuilt check.
      - serious
