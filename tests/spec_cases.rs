@@ -243,6 +243,7 @@ fn written_cdl_reads_back() {
 #[test]
 fn nfet_at_036_is_a_special_nfet() {
     let netlist = spec::build(&repository("tests/cases/special_nfet.toml")).unwrap();
+    assert_eq!(netlist.cell, "yamuk__special_nfet");
     for name in ["MN0", "MN1", "MN2", "MN3", "MN4"] {
         assert_eq!((device(&netlist, name).model.as_str(), device(&netlist, name).w_nm), (SPECIAL_NFET_MODEL, 360));
     }

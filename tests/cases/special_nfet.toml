@@ -1,4 +1,4 @@
-name = "c2_1"
+name = "special_nfet"
 inputs = ["A", "B"]
 outputs = ["Q"]
 state = "Q = A&B | Q&(A|B)"
