@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs block bench-solve area FORCE
+.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs cases block bench-solve area FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -22,6 +22,7 @@ all:
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
 	@$(STAGE) "proofs and CP-SAT cross-check" 4 $(MAKE) --no-print-directory proofs
+	@$(STAGE) "test cases, lvs and operating point" 2 $(MAKE) --no-print-directory cases
 	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
 	@$(STAGE) "signoff run" 21 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
@@ -65,7 +66,7 @@ cargo-test:
 	$(CARGO) test --release --locked
 
 python-test: .venv/.installed
-	$(PYTHON) -m pytest -q solve/tests block/tests
+	$(PYTHON) -m pytest -q solve/tests block/tests sim/tests
 
 rails: $(CELLS:%=rails-%)
 
@@ -75,6 +76,13 @@ rails-%: build/gds/yamuk__%.gds build/lef/yamuk__%.lef
 # every claimed width against its proof and against CP-SAT, apart from the drawn checks
 proofs: library
 	$(PYTHON) solve/proofs.py $(CELLS:%=cells/%.toml)
+
+# test cases that are no library cells, built into build/cases, through lvs and an operating
+# point at tt. The special_nfet case fails Magic's poly.4 at its diffusion jogs, so no drc yet.
+cases: $(YAMUK) .venv/.installed
+	$(YAMUK) build tests/cases/special_nfet.toml --out build/cases
+	signoff run signoff/yamuk-cases.toml --only lock,lvs
+	$(PYTHON) sim/op.py --deck tests/cases/special_nfet_op.spice --cdl build/cases/cdl/yamuk__special_nfet.cdl --out build/cases/op
 
 # the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1
 block: library $(SITE_LEF)
