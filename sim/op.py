@@ -1,7 +1,8 @@
-"""Runs a case's operating-point deck in ngspice at tt and checks the node voltages it prints.
+"""Runs the special_nfet case's operating-point deck in ngspice at tt and checks what it prints.
 
 The generator's CDL names the kit's devices as M elements, but the kit's ngspice models are
-subcircuits, so the cell is written again here with X elements beside a copy of the deck.
+subcircuits, so the cell is written again here with X elements beside a copy of the deck. The
+kit's spinit goes there too as .spiceinit, which ngspice reads from its working folder.
 """
 
 import argparse
