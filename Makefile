@@ -22,7 +22,7 @@ all:
 check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
 	@$(STAGE) "proofs and CP-SAT cross-check" 4 $(MAKE) --no-print-directory proofs
-	@$(STAGE) "test cases, lvs and operating point" 2 $(MAKE) --no-print-directory cases
+	@$(STAGE) "test cases, lvs, drc and operating point" 2 $(MAKE) --no-print-directory cases
 	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
 	@$(STAGE) "signoff run" 21 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
@@ -81,7 +81,7 @@ proofs: library
 # point at tt. The special_nfet case fails Magic's poly.4 at its diffusion jogs, so no drc yet.
 cases: $(YAMUK) .venv/.installed
 	$(YAMUK) build tests/cases/special_nfet.toml --out build/cases
-	signoff run signoff/yamuk-cases.toml --only lock,lvs
+	signoff run signoff/yamuk-cases.toml --only lock,lvs,drc
 	$(PYTHON) sim/op.py --deck tests/cases/special_nfet_op.spice --cdl build/cases/cdl/yamuk__special_nfet.cdl --out build/cases/op
 
 # the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1

@@ -24,7 +24,7 @@ Findings
      - An nfet_01v8 of w = 0.36 µm stops ngspice with "could not find a valid modelname", and Magic extracts it as special_nfet_01v8, so LVS against the CDL fails.
      - serious
      - 0.42 µm is the floor. A width from 0.36 up to 0.42 µm is written as special_nfet_01v8, and anything narrower is refused with the file, the device and the width.
-     - The bad specs in tests/cases/bad_specs, run by tests/spec_cases.rs, refuse an nfet of 0.355 µm and a pfet of 0.415 µm, and the case tests/cases/special_nfet.toml comes out as special_nfet_01v8. Not built yet: that case through LVS and an ngspice operating point.
+     - The bad specs in tests/cases/bad_specs, run by tests/spec_cases.rs, refuse an nfet of 0.355 µm and a pfet of 0.415 µm, and the case tests/cases/special_nfet.toml comes out as special_nfet_01v8. ``make cases`` takes that case, as yamuk__special_nfet, through signoff's lvs in signoff/yamuk-cases.toml and an ngspice operating point at tt (sim/op.py). Its drc fails poly.4 where diffusions of two widths share a contact, which stands on signoff/pending.
    * - R3
      - The weak-feedback keeper of c2r_1 could not be overwritten. With SN at VDD/2 and Q high, the two-high hvt pfet stack gives only 0.56 of the keeper's current at tt, 0.71 at ss and 0.17 at the skewed section at −40 °C, so Q never returns to 0.
      - serious
