@@ -140,12 +140,13 @@ The placement groups alone (placement, diffusion, contacts, breaks, poly, pads) 
 Solver
 ------
 
-The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. The runner loads the model, reads each answer and adds each round's cuts through z3's C interface, which leaves the search as it was and saves the Python around it. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for c2_1 and for two bench instances, a 14-device c2r_1 and the 26-device c2_8. Runs on the model with the pin rule (5c0cb4c, and 505c161 for c2_1) gave these figures, with other jobs on the machine, so the seconds are high by an unknown share while the counts are exact:
+The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. The runner loads the model, reads each answer and adds each round's cuts through z3's C interface, which leaves the search as it was and saves the Python around it. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for every cell of cells/ and then for the specs that wait in tests/cases and the bench instances: c2_4, the 14-device c2r_1 and the 26-device c2_8. A run at 8fe1b43, with other jobs on the machine, gave these figures. The seconds are high by an unknown share, while the counts are exact:
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Devices
      - Width
      - Answer
      - Seconds
@@ -153,44 +154,83 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - Rounds
      - Cuts
    * - c2_1
+     - 12
      - 4
      - unsat
-     - 0.93
-     - 2 147 981
+     - 1.55
+     - 3 057 691
      - 1
      - 0
    * - c2_1
+     - 12
      - 5
      - sat
-     - 26.74
-     - 45 393 425
-     - 32
-     - 246
-   * - c2r_1
+     - 53.41
+     - 51 186 477
+     - 22
+     - 126
+   * - ac2p_1
+     - 8
+     - 4
+     - unsat
+     - 2.11
+     - 6 365 429
+     - 3
+     - 18
+   * - ac2p_1
+     - 8
+     - 5
+     - sat
+     - 44.11
+     - 38 301 971
+     - 36
+     - 233
+   * - c2_2
+     - 14
      - 5
      - unsat
-     - 2.17
-     - 3 787 341
+     - 2.55
+     - 5 898 026
      - 1
      - 0
-   * - c2r_1
+   * - c2_2
+     - 14
+     - 6
+     - sat
+     - 68.99
+     - 70 386 482
+     - 18
+     - 138
+   * - c2_4
+     - 18
      - 6
      - unsat
-     - 313.5
-     - 295 495 115
-     - 30
-     - 271
-   * - c2r_1
+     - 9.50
+     - 12 835 169
+     - 2
+     - 11
+   * - c2_4
+     - 18
      - 7
-     - stopped at the rlimit
-     - 2804.5
-     - 4 000 000 000
-     - 94
-     - 990
+     - sat
+     - 115.30
+     - 123 755 363
+     - 15
+     - 107
+   * - c2r_1
+     - 14
+     - 6
+     - unsat
+     - 11.91
+     - 20 512 822
+     - 1
+     - 0
 
-The whole search of c2_1 took 29.0 s, placement bound included. c2_8 was proved unsat at 8 sites in 150.8 s (10 rounds) and found at 9 sites in 1810.5 s (225 rounds, 2142 cuts, rlimit count 1 318 228 666), 1994.1 s in all. c2r_1 was 6 sites before the pin rule (219.4 s at 75efcb6), is unsat at 6 sites with it, and has no answer at 7 sites within the rlimit, so it has no width in this model at all for now. Both narrowest widths are proved unsat in seconds, and the time goes into the rounds of cuts at the widths that need routing. That time moves a great deal with the text of the model: while the model was built, moving the mcon declarations from one group to another took c2_1 at 5 sites from 4 rounds to 17. On an earlier text, seeds 2 to 5 instead of 1 gave one search of 80 s, and the other three were stopped unfinished after about 85 s. Note this before reading much into a single figure.
+The whole searches, placement bound and narrower widths included, took 56.8 s for c2_1, 47.7 s for ac2p_1, 74.0 s for c2_2 and 128.4 s for c2_4. The model of c2_4 at 7 sites, the largest built, has 13 275 variables and 122 781 assertions. c2r_1 has no width. Its 7 sites gave no answer within 1.5e9 rlimit for seed 1 (1064.7 s, 9 rounds), nor within 2e9 for seed 3, and its 8 and 9 sites did no better on the model of f2abdae. With the pin rule of RESET_B alone, 9 sites was sat after 425.8 million, while 7 sites gave no answer within 6e8, so the pin of the gate-only RESET_B is what binds. Its pad sits on the channel level between the pads of its neighbours, and its li1 can reach a second platform track only where a neighbouring column has no pad in that half.
 
-Variants of the runner and of z3's settings that were measured on c2_1 at 5 sites against the 45.4 million rlimit count and 32 rounds above, and rejected:
+Two changes of f2abdae made the searches shorter without changing the layouts the model admits. In the partition cuts every held point stands for a terminal, and the two-neighbour rule is written as clauses. Before them, c2_1 at 5 sites took 45, 119, 108, 100, 81 and 62 million rlimit with seeds 1 to 6, and 51, 32, 73, 49, 66 and 46 million after. The old bench instance of c2r_1, with its RESET_B nfet next to SN, went from 295 million and 30 rounds to 111 million and one round to prove 6 sites unsat. Both narrowest widths are proved unsat in seconds, and the time goes into the widths that need routing. That time moves a great deal with the seed and with the text of the model, so a single figure says little.
+
+Variants of the runner and of z3's settings that were measured on c2_1 at 5 sites, seed 1, on the model before f2abdae, against its 45.4 million rlimit count and 32 rounds, and rejected:
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +259,29 @@ Variants of the runner and of z3's settings that were measured on c2_1 at 5 site
    * - the band cuts of the partitions group dropped, or made full height
      - 117.9, 94.0
      - 108, 59
+
+Variants measured over several seeds while f2abdae was written, and not kept. The figures are the rlimit counts of c2_1 at 5 sites in millions, one for each seed from 1 up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Against
+     - rlimit count (millions)
+   * - a hold cut for every shift of a piece without a terminal along its level
+     - the model before f2abdae: 45, 119, 108, 100, 81, 62
+     - 72, 98, 49, 43, 108, 86
+   * - every point and mcon starting false (z3's initial values)
+     - held points in the partition cuts alone: 21, 79, 37, 75
+     - 109, 126, 65, 143
+   * - at-most-one written as pairs of clauses
+     - the model before f2abdae: 45
+     - 95
+   * - the symmetry group dropped
+     - f2abdae: 51, 32, 73
+     - 53, 9, 47
+
+A placement-first search was tried as well, with the placement groups as master and the full model under the master's device places as assumptions, and each unsat core added to the master as a clause. On the old c2r_1 instance it proved 6 sites unsat in 172 to 206 million rlimit over three seeds, against 276 to 314 million for the search above, but took as long in seconds over its 960 rounds. At 7 sites it found a layout after 1.02e9 with seed 1, the only seed tried, where the search above gave no answer within 1.5e9. It is not used.
 
 What the proof covers
 ---------------------
