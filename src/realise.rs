@@ -415,13 +415,15 @@ pub fn realise(instance: &Instance, netlist: &Netlist, solution: &Solution) -> R
         let name = port.name.as_str();
         match name {
             "VGND" => {
-                for rect in [rails[0].1, rails[2].1] {
+                for (_, rect) in rails.iter().filter(|(net, _)| *net == name) {
                     labels.push(Label { layer: LabelLayer::Met1, text: name.into(), rect: Rect::centred(t::SITE_W / 2, rect.y0 + t::RAIL_HALF, t::MCON, t::MCON) });
                 }
                 pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Ground, antenna_gate_area: None });
             }
             "VPWR" => {
-                labels.push(Label { layer: LabelLayer::Met1, text: name.into(), rect: Rect::centred(t::SITE_W / 2, t::HALF_H, t::MCON, t::MCON) });
+                for (_, rect) in rails.iter().filter(|(net, _)| *net == name) {
+                    labels.push(Label { layer: LabelLayer::Met1, text: name.into(), rect: Rect::centred(t::SITE_W / 2, rect.y0 + t::RAIL_HALF, t::MCON, t::MCON) });
+                }
                 pins.push(Pin { name: name.into(), direction: "INOUT".into(), usage: PinUse::Power, antenna_gate_area: None });
             }
             "VNB" => {
