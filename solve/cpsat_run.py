@@ -657,6 +657,39 @@ class Layout:
             return
         for n in self.signal:
             self.fixed_cuts(n)
+            self.tree(n)
+
+    def tree(self, n):
+        """Every held point has a parent of lower rank, over a link the answer holds, down to one
+        root on a terminal. So the net is one piece with a terminal, as the runner's check asks."""
+        terminals = {(0, v, l): a for (v, l, k), a in self.anc.items() if k == n}
+        depth = len(self.nodes) - 1
+        rank = {x: self.m.new_int_var(0, depth, "") for x in self.nodes}
+        roots = []
+        for x in self.nodes:
+            here = self.p[x + (n,)]
+            ways = []
+            if x in terminals:
+                root = self.aux()
+                self.m.add_implication(root, here)
+                self.m.add_implication(root, terminals[x])
+                self.m.add(rank[x] == 0).only_enforce_if(root)
+                roots.append(root)
+                ways.append(root)
+            for y, lit in self.links(x, n):
+                step = self.aux()
+                self.m.add_implication(step, here)
+                self.m.add_implication(step, self.p[y + (n,)])
+                if lit is None:
+                    c = self.join_partner[x][1]
+                    for need in (self.jn[c], self.pd[0, c], self.pd[1, c]):
+                        self.m.add_implication(step, need)
+                elif x[0] != y[0]:
+                    self.m.add_implication(step, lit)
+                self.m.add(rank[x] >= rank[y] + 1).only_enforce_if(step)
+                ways.append(step)
+            self.m.add_bool_or([~here] + ways)
+        self.m.add(sum(roots) == self.lor([self.p[x + (n,)] for x in self.nodes]))
 
     def fixed_cuts(self, n):
         g = self.geo
@@ -695,6 +728,42 @@ class Layout:
             if CHANNEL_LEVEL[0] <= l < CHANNEL_LEVEL[1]:
                 crossing += list(joins.values())
             self.m.add_bool_or([~below, ~above] + crossing)
+        self.band_cuts(n, joins)
+
+    def band_cuts(self, n, joins):
+        """Every band of neighbouring lines within a half: a net that holds a point inside it and
+        one outside it holds a point next to the band, or a join out of it."""
+        V = self.geo.lines
+        middle = len(LEVELS) // 2
+        halves = [range(0, middle), range(middle, len(LEVELS))]
+        held = {}
+        for h, levels in enumerate(halves):
+            for v in range(V):
+                held[v, h] = self.lor([self.p[x + (n,)] for x in self.nodes if x[1] == v and x[2] in levels])
+        for h, levels in enumerate(halves):
+            other_half = self.lor([held[v, 1 - h] for v in range(V)])
+            left_of = [self.lor([held[u, h] for u in range(v + 1)]) for v in range(V)]
+            right_of = [self.lor([held[u, h] for u in range(v, V)]) for v in range(V)]
+            # li1 leaves a half only to the level beside the middle, and met1 never does
+            across = middle if h == 0 else middle - 1
+            for first in range(V):
+                for last in range(first, V):
+                    inside = self.lor([held[v, h] for v in range(first, last + 1)])
+                    boundary = []
+                    for u in (first - 1, last + 1):
+                        if 0 <= u < V:
+                            boundary += [self.p[layer, u, l, n] for l in levels for layer in (0, 1) if (layer, u, l) in self.used]
+                    for v in range(first, last + 1):
+                        boundary.append(self.p[0, v, across, n])
+                        if v % 2 == 1 and v // 2 in joins:
+                            boundary.append(joins[v // 2])
+                    outside = [other_half]
+                    if first > 0:
+                        outside.append(left_of[first - 1])
+                    if last < V - 1:
+                        outside.append(right_of[last + 1])
+                    for lit in outside:
+                        self.m.add_bool_or([~inside, ~lit] + boundary)
 
     def pieces(self, solver):
         """Pieces of every signal net in an answer, each as a set of nodes."""

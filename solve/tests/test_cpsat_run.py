@@ -214,3 +214,64 @@ def test_pin_refuses_point_on_another_net(instances, answers, tmp_path):
     assert result.returncode == 1
     report = json.loads((tmp_path / "pin.json").read_text())
     assert not report["accepted"]
+
+
+# connectivity
+
+def held(layout, n, points):
+    """Solve once with exactly these li1 points held by net n."""
+    for (layer, v, l, k), var in layout.p.items():
+        if k == n:
+            layout.m.add(var == (1 if (layer, v, l) in points else 0))
+    return cpsat_run.solve_once(layout, 1, 50.0)[1]
+
+
+def ring(first, level):
+    return {(0, v, l) for v in (first, first + 1) for l in (level, level + 1)}
+
+
+def test_tree_answers_in_one_piece_without_cuts(instances):
+    inst = cpsat_run.load_instance(instances["nand2"])
+    layout = cpsat_run.Layout(inst, 3, cpsat_run.GROUPS)
+    solver, status, stats = cpsat_run.solve(layout, 1, 50.0)
+    assert status in ("OPTIMAL", "FEASIBLE")
+    assert (stats["rounds"], stats["cuts"]) == (1, 0)
+    assert cpsat_run.check_connected(inst, layout.geo, cpsat_run.values_of(layout, solver)) == []
+
+
+def test_tree_needs_a_terminal(instances):
+    # A ring of four li1 points meets every fixed cut and every band cut, so only the tree
+    # refuses it where it holds no terminal. On lines 0 and 1 it holds the strap terminals of
+    # slot 0 in the lower nfet band, which a placed nfet on that net can give it.
+    inst = cpsat_run.load_instance(instances["nand2"])
+    n = next(k for k, net in enumerate(inst["nets"]) if net["name"] == "Y")
+    layout = cpsat_run.Layout(inst, 3, ["connectivity"])
+    terminals = {(0, v, l) for (v, l, k) in layout.anc if k == n}
+    assert not ring(1, 6) & terminals
+    assert held(layout, n, ring(1, 6)) == "INFEASIBLE"
+    layout = cpsat_run.Layout(inst, 3, ["connectivity"])
+    assert ring(0, 0) & terminals
+    assert held(layout, n, ring(0, 0)) in ("OPTIMAL", "FEASIBLE")
+    layout = cpsat_run.Layout(inst, 3, [])
+    assert held(layout, n, ring(1, 6)) in ("OPTIMAL", "FEASIBLE")
+
+
+@pytest.mark.parametrize(
+    "second, status",
+    [
+        (ring(3, 5), "INFEASIBLE"),
+        (ring(0, 8), "INFEASIBLE"),
+        (ring(3, 8), "INFEASIBLE"),
+        (ring(2, 5), "OPTIMAL"),
+    ],
+)
+def test_band_cuts_refuse_two_pieces(instances, second, status):
+    # two rings with a free line between them, or in different halves, are two pieces; rings on
+    # neighbouring lines touch, which the band cuts cannot tell from one piece
+    inst = cpsat_run.load_instance(instances["nand2"])
+    n = next(k for k, net in enumerate(inst["nets"]) if net["name"] == "Y")
+    layout = cpsat_run.Layout(inst, 3, [])
+    layout.band_cuts(n, {})
+    assert held(layout, n, ring(0, 5) | second) == status
+    alone = cpsat_run.Layout(inst, 3, [])
+    assert held(alone, n, ring(0, 5) | second) == "OPTIMAL"
