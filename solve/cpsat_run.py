@@ -671,7 +671,6 @@ class Layout:
             ways = []
             if x in terminals:
                 root = self.aux()
-                self.m.add_implication(root, here)
                 self.m.add_implication(root, terminals[x])
                 self.m.add(rank[x] == 0).only_enforce_if(root)
                 roots.append(root)
