@@ -12,7 +12,7 @@ import time
 import z3_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = {"c2_4": "tests/cases/c2_4.toml", "c2r_1": "tests/cases/bench/c2r_1.toml", "c2_8": "tests/cases/bench/c2_8.toml"}
+BENCH = {"c2r_1": "tests/cases/bench/c2r_1.toml", "c2_8": "tests/cases/bench/c2_8.toml"}
 
 
 def library_cells():

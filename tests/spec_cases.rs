@@ -122,7 +122,7 @@ fn c2_2_matches_the_hand_written_reference() {
 
 #[test]
 fn c2_4_matches_the_hand_written_reference() {
-    matches_its_reference("tests/cases/c2_4.toml", "tests/cases/yamuk__c2_4.cdl", 18);
+    matches_its_reference("cells/c2_4.toml", "tests/cases/yamuk__c2_4.cdl", 18);
 }
 
 #[test]
