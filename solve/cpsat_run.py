@@ -647,11 +647,9 @@ class Layout:
     def connectivity(self):
         g = self.geo
         self.nodes = list(self.used)
+        # A joined gate line with a pad in each half is one piece of poly, but the layout model
+        # joins a net's points only through li1, met1 and mcons, so the poly is no link here.
         self.join_partner = {}
-        for c in range(g.columns):
-            a, b = (0, 2 * c + 1, CHANNEL_LEVEL[0]), (0, 2 * c + 1, CHANNEL_LEVEL[1])
-            self.join_partner[a] = (b, c)
-            self.join_partner[b] = (a, c)
         self.cuts = 0
         if not self.on("connectivity"):
             return
@@ -711,9 +709,6 @@ class Layout:
         for l in range(len(LEVELS)):
             rows.append(self.lor([self.p[key + (n,)] for key in self.nodes if key[2] == l]))
         joins = {}
-        for c in range(g.columns):
-            if n in self.gate_nets:
-                joins[c] = self.land([self.jn[c], self.p[0, 2 * c + 1, CHANNEL_LEVEL[0], n], self.p[0, 2 * c + 1, CHANNEL_LEVEL[1], n]])
         for l in range(len(LEVELS) - 1):
             below = self.lor(rows[: l + 1])
             above = self.lor(rows[l + 1 :])
@@ -972,9 +967,6 @@ def check_connected(inst, geo, values):
             steps += [(layer, v, m) for m in levels]
             if values.get(f"mc_{v}_{l}_{n}"):
                 steps.append((1 - layer, v, l))
-            for c in range(geo.columns):
-                if layer == 0 and v == 2 * c + 1 and l in CHANNEL_LEVEL and values.get(f"jn_{c}") and values.get(f"pd_0_{c}") and values.get(f"pd_1_{c}"):
-                    steps.append((0, v, CHANNEL_LEVEL[1 - CHANNEL_LEVEL.index(l)]))
             for step in steps:
                 if step in points and step not in seen:
                     seen.add(step)

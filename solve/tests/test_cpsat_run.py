@@ -22,7 +22,7 @@ def run(*args):
 @pytest.fixture(scope="module")
 def instances(tmp_path_factory):
     if not YAMUK.exists():
-        pytest.skip("the generator is not built")
+        pytest.fail("the generator is not built: run make first")
     out = {}
     for spec in ("inv", "nand2"):
         folder = tmp_path_factory.mktemp(spec)
@@ -275,3 +275,16 @@ def test_band_cuts_refuse_two_pieces(instances, second, status):
     assert held(layout, n, ring(0, 5) | second) == status
     alone = cpsat_run.Layout(inst, 3, [])
     assert held(alone, n, ring(0, 5) | second) == "OPTIMAL"
+
+
+def test_a_joined_line_does_not_join_its_two_pads(instances):
+    # The layout model joins a net's points through li1, met1 and mcons only, so the poly of a
+    # joined line with a pad in each half leaves the two pads apart.
+    inst = cpsat_run.load_instance(instances["nand2"])
+    geo = cpsat_run.Geometry(inst, 3)
+    net = next(n for n, info in enumerate(inst["nets"]) if info["name"] == "A")
+    values = {"W": 3, "jn_0": True, "pd_0_0": True, "pd_1_0": True}
+    values.update({f"p0_1_{level}_{net}": True for level in cpsat_run.CHANNEL_LEVEL})
+    assert cpsat_run.check_connected(inst, geo, values) == ["net A is in more than one piece"]
+    layout = cpsat_run.Layout(inst, 3, cpsat_run.GROUPS)
+    assert layout.join_partner == {}
