@@ -23,18 +23,19 @@ make check   # runs the tests and sign-off
 
 Every cell is placed by the floorplan hook in R0, MY, MX and R180, each time with sky130_fd_sc_hd__inv_1 on its left and sky130_fd_sc_hd__nand2_1 on its right in both rows, at fixed origins and FIRM, with a sky130_fd_sc_hd__tapvpwrvgnd_1 in each row on the left of the inverters. The platform's tapcell step skips a place that a fixed cell covers, and with four cells it left a double row of slots with no tap within the 15 um of LU.2 and LU.3, so every slot brings its own. Around them the flow places a Muller pipeline of 16 c2_1 with a kit inverter on each acknowledge. The hook connects the supplies before it puts set_dont_touch on every yamuk instance and every fixed kit cell. The core is at least 63 sites by 11 rows, which the power grid needs, and grows by double rows as cells are added. block/run.py copies the routed database and GDS to build/block/final, which signoff's routed check reads. When the router stops at pin access, it prints the pins that have no access point and writes the placed block there unrouted instead, so that the routed check runs and fails on its open nets. A check that finds no file is no catch for a planted fault, so the files are never just left absent.
 
-The run of .ci/run on a clean clone at b2eb895 (eight cores) gave these figures. The block stage took 2:03 against its budget of 6 minutes.
+The run of .ci/run on a clean clone at 3393011, on two cores, gave these figures. The block stage took 2:43 against its budget of 6 minutes.
 
 | figure | value |
 |---|---|
-| core | 63 sites by 11 rows, 28.98 by 29.92 um |
-| yamuk__c2_1 | 20: 9 in R0, 3 in MY, 2 in MX, 6 in R180, of which one in each orientation is fixed between inv_1 and nand2_1 |
-| sky130_fd_sc_hd__inv_1 | 24 |
-| sky130_fd_sc_hd__nand2_1 | 8 |
-| sky130_fd_sc_hd__tapvpwrvgnd_1 | 13 |
+| core | 63 sites by 19 rows, 28.98 by 51.68 um |
+| yamuk__ac2p_1, yamuk__c2_2, yamuk__c2_4 | one in each of R0, MY, MX and R180, fixed between inv_1 and nand2_1 |
+| yamuk__c2_1 | 20: 11 in R0, 2 in MY, 6 in MX, 1 in R180, of which one in each orientation is fixed between inv_1 and nand2_1 |
+| sky130_fd_sc_hd__inv_1 | 48 |
+| sky130_fd_sc_hd__nand2_1 | 32 |
+| sky130_fd_sc_hd__tapvpwrvgnd_1 | 50, of which 32 come with the slots |
 | buffer added by the flow | 1 sky130_fd_sc_hd__clkdlybuf4s50_1 |
 | pin access | every pin reached |
-| detailed route | violations after iterations 0 to 3: 1, 1, 1, 0 |
+| detailed route | violations after iterations 0 to 3: 30, 7, 4, 0 |
 
 ### Proof of the width
 
