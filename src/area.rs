@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use lef21::LefLibrary;
 
+use crate::lef;
 use crate::template::{CELL_H, SITE_W};
 use crate::util::format_um;
 
@@ -85,27 +86,8 @@ fn open(path: &Path) -> Result<LefLibrary, String> {
 }
 
 fn size_of(library: &LefLibrary, path: &Path, name: &str) -> Result<Size, String> {
-    let cell = library
-        .macros
-        .iter()
-        .find(|m| m.name == name)
-        .ok_or(format!("{}: no MACRO {name}", path.display()))?;
-    let (width, height) = cell.size.as_ref().ok_or(format!("{}: MACRO {name} has no SIZE", path.display()))?;
-    let nm = |value: String| nanometres(&value).map_err(|e| format!("{}: SIZE of {name}: {e}", path.display()));
-    Ok(Size { name: name.into(), width_nm: nm(width.to_string())?, height_nm: nm(height.to_string())? })
-}
-
-/// A length in µm as written in LEF, in whole nm, with no rounding.
-fn nanometres(text: &str) -> Result<i64, String> {
-    let (whole, fraction) = text.split_once('.').unwrap_or((text, ""));
-    let fraction = fraction.trim_end_matches('0');
-    let digits = |part: &str| !part.is_empty() && part.bytes().all(|b| b.is_ascii_digit());
-    if !digits(whole) || (!fraction.is_empty() && !digits(fraction)) || fraction.len() > 3 {
-        return Err(format!("{text} is not a length in whole nm"));
-    }
-    let whole: i64 = whole.parse().map_err(|_| format!("{text} is too large"))?;
-    let fraction: i64 = format!("{fraction:0<3}").parse().unwrap_or(0);
-    Ok(whole * 1000 + fraction)
+    let (width_nm, height_nm) = lef::macro_size(library, path, name)?;
+    Ok(Size { name: name.into(), width_nm, height_nm })
 }
 
 /// One row for every cell LEF, in order of cell name, each with its kit cell read from
@@ -386,12 +368,12 @@ mod tests {
 
     #[test]
     fn lengths_in_whole_nm() {
-        assert_eq!(nanometres("3.680"), Ok(3680));
-        assert_eq!(nanometres("5.44"), Ok(5440));
-        assert_eq!(nanometres("12"), Ok(12000));
-        assert!(nanometres("0.0005").is_err());
-        assert!(nanometres("-1.0").is_err());
-        assert!(nanometres("").is_err());
+        assert_eq!(lef::nanometres("3.680"), Ok(3680));
+        assert_eq!(lef::nanometres("5.44"), Ok(5440));
+        assert_eq!(lef::nanometres("12"), Ok(12000));
+        assert!(lef::nanometres("0.0005").is_err());
+        assert!(lef::nanometres("-1.0").is_err());
+        assert!(lef::nanometres("").is_err());
         assert_eq!(format_um2(12_512_000), "12.512");
         assert_eq!(format_um2(10_009_600), "10.0096");
         assert_eq!(format_um2(2_000_000), "2.0");

@@ -15,6 +15,31 @@ pub const SITE: &str = "yamuk_double";
 const SITE_WIDTH_NM: i64 = 460;
 const SITE_HEIGHT_NM: i64 = 5440;
 
+/// A macro's SIZE in whole nm, read from a LEF library without rounding.
+pub fn macro_size(library: &LefLibrary, path: &Path, name: &str) -> Result<(i64, i64), String> {
+    let cell = library
+        .macros
+        .iter()
+        .find(|m| m.name == name)
+        .ok_or(format!("{}: no MACRO {name}", path.display()))?;
+    let (width, height) = cell.size.as_ref().ok_or(format!("{}: MACRO {name} has no SIZE", path.display()))?;
+    let nm = |value: String| nanometres(&value).map_err(|e| format!("{}: SIZE of {name}: {e}", path.display()));
+    Ok((nm(width.to_string())?, nm(height.to_string())?))
+}
+
+/// A length in µm as written in LEF, in whole nm, with no rounding.
+pub fn nanometres(text: &str) -> Result<i64, String> {
+    let (whole, fraction) = text.split_once('.').unwrap_or((text, ""));
+    let fraction = fraction.trim_end_matches('0');
+    let digits = |part: &str| !part.is_empty() && part.bytes().all(|b| b.is_ascii_digit());
+    if !digits(whole) || (!fraction.is_empty() && !digits(fraction)) || fraction.len() > 3 {
+        return Err(format!("{text} is not a length in whole nm"));
+    }
+    let whole: i64 = whole.parse().map_err(|_| format!("{text} is too large"))?;
+    let fraction: i64 = format!("{fraction:0<3}").parse().unwrap_or(0);
+    Ok(whole * 1000 + fraction)
+}
+
 pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
     let text = to_text(layout).map_err(|e| format!("{}: {e}", layout.cell))?;
     write_atomic(path, text.as_bytes()).map_err(|e| format!("{}: cannot write LEF: {e}", path.display()))

@@ -7,6 +7,7 @@ use std::path::Path;
 
 use lef21::{LefLibrary, LefPinAntennaAttr};
 
+use crate::lef;
 use crate::spec::{Logic, Spec};
 
 /// Gate oxide capacitance of sky130_fd_pr__nfet_01v8 in fF/µm², from its model's
@@ -38,14 +39,8 @@ pub struct CellView {
 pub fn cell_view(spec: &Spec, lef_path: &Path) -> Result<CellView, String> {
     let library = LefLibrary::open(lef_path).map_err(|e| format!("{}: cannot read LEF: {e:?}", lef_path.display()))?;
     let name = spec.cell_name();
-    let cell = library
-        .macros
-        .iter()
-        .find(|m| m.name == name)
-        .ok_or(format!("{}: no MACRO {name}", lef_path.display()))?;
-    let (width, height) = cell.size.as_ref().ok_or(format!("{}: {name} has no SIZE", lef_path.display()))?;
-    let width_nm = (decimal(&width.to_string())? * 1000.0).round() as i64;
-    let height_nm = (decimal(&height.to_string())? * 1000.0).round() as i64;
+    let (width_nm, height_nm) = lef::macro_size(&library, lef_path, &name)?;
+    let cell = library.macros.iter().find(|m| m.name == name).ok_or(format!("{}: no MACRO {name}", lef_path.display()))?;
     let area_um2 = (width_nm * height_nm) as f64 / 1e6;
 
     let mut inputs = Vec::new();
