@@ -78,7 +78,7 @@ proofs: library
 	$(PYTHON) solve/proofs.py --jobs $(JOBS) $(CELLS:%=cells/%.toml)
 
 # test cases that are no library cells, built into build/cases, through lvs and an operating
-# point at tt. The special_nfet case fails Magic's poly.4 at its diffusion jogs, so no drc yet.
+# point at tt. drc runs too, and its poly.4 failure on the special_nfet case stands on pending.
 cases: $(YAMUK) .venv/.installed
 	$(YAMUK) build tests/cases/special_nfet.toml --out build/cases
 	signoff run signoff/yamuk-cases.toml --only lock,lvs,drc

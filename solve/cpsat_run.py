@@ -645,11 +645,9 @@ class Layout:
     # connectivity: the fixed cuts of the model; the runner adds the cuts of each answer's pieces
 
     def connectivity(self):
-        g = self.geo
         self.nodes = list(self.used)
         # A joined gate line with a pad in each half is one piece of poly, but the layout model
         # joins a net's points only through li1, met1 and mcons, so the poly is no link here.
-        self.join_partner = {}
         self.cuts = 0
         if not self.on("connectivity"):
             return
@@ -677,11 +675,7 @@ class Layout:
                 step = self.aux()
                 self.m.add_implication(step, here)
                 self.m.add_implication(step, self.p[y + (n,)])
-                if lit is None:
-                    c = self.join_partner[x][1]
-                    for need in (self.jn[c], self.pd[0, c], self.pd[1, c]):
-                        self.m.add_implication(step, need)
-                elif x[0] != y[0]:
+                if x[0] != y[0]:
                     self.m.add_implication(step, lit)
                 self.m.add(rank[x] >= rank[y] + 1).only_enforce_if(step)
                 ways.append(step)
@@ -704,11 +698,10 @@ class Layout:
                     if (layer, v, l) in self.used:
                         crossing.append(self.land([self.p[layer, v, l, n], self.p[layer, v + 1, l, n]]))
             self.m.add_bool_or([~left, ~right] + crossing)
-        # below each level: a net on both sides crosses upward, or through a joined column
+        # below each level: a net on both sides crosses upward
         rows = []
         for l in range(len(LEVELS)):
             rows.append(self.lor([self.p[key + (n,)] for key in self.nodes if key[2] == l]))
-        joins = {}
         for l in range(len(LEVELS) - 1):
             below = self.lor(rows[: l + 1])
             above = self.lor(rows[l + 1 :])
@@ -719,14 +712,12 @@ class Layout:
                     for b in met1_neighbour_levels(a):
                         if a <= l < b:
                             crossing.append(self.land([self.p[1, v, a, n], self.p[1, v, b, n]]))
-            if CHANNEL_LEVEL[0] <= l < CHANNEL_LEVEL[1]:
-                crossing += list(joins.values())
             self.m.add_bool_or([~below, ~above] + crossing)
-        self.band_cuts(n, joins)
+        self.band_cuts(n)
 
-    def band_cuts(self, n, joins):
+    def band_cuts(self, n):
         """Every band of neighbouring lines within a half: a net that holds a point inside it and
-        one outside it holds a point next to the band, or a join out of it."""
+        one outside it holds a point next to the band."""
         V = self.geo.lines
         middle = len(LEVELS) // 2
         halves = [range(0, middle), range(middle, len(LEVELS))]
@@ -749,8 +740,6 @@ class Layout:
                             boundary += [self.p[layer, u, l, n] for l in levels for layer in (0, 1) if (layer, u, l) in self.used]
                     for v in range(first, last + 1):
                         boundary.append(self.p[0, v, across, n])
-                        if v % 2 == 1 and v // 2 in joins:
-                            boundary.append(joins[v // 2])
                     outside = [other_half]
                     if first > 0:
                         outside.append(left_of[first - 1])
@@ -786,17 +775,11 @@ class Layout:
         out = [((layer, u, m), self.p[layer, u, m, n]) for (u, m) in self.neighbours(layer, v, l)]
         if (v, l, n) in self.mc:
             out.append(((1 - layer, v, l), self.mc[v, l, n]))
-        if x in self.join_partner:
-            y, c = self.join_partner[x]
-            out.append((y, None))
         return out
 
     def link_on(self, x, y, n, solver):
         if x[0] != y[0]:
             return solver.boolean_value(self.mc[x[1], x[2], n])
-        if x[1] == y[1] and x[2] in CHANNEL_LEVEL and y[2] in CHANNEL_LEVEL and x[2] != y[2]:
-            c = x[1] // 2
-            return solver.boolean_value(self.jn[c]) and solver.boolean_value(self.pd[0, c]) and solver.boolean_value(self.pd[1, c])
         return True
 
     def add_cut(self, n, region):
@@ -807,9 +790,6 @@ class Layout:
             for y, lit in self.links(x, n):
                 if y in region:
                     continue
-                if lit is None:
-                    c = self.join_partner[x][1]
-                    lit = self.land([self.jn[c], self.p[y + (n,)]])
                 boundary.append(lit)
         inside = self.lor([self.p[x + (n,)] for x in region])
         terminals_in = [a for (v, l, k), a in self.anc.items() if k == n and (0, v, l) in region]

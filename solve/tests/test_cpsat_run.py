@@ -271,7 +271,7 @@ def test_band_cuts_refuse_two_pieces(instances, second, status):
     inst = cpsat_run.load_instance(instances["nand2"])
     n = next(k for k, net in enumerate(inst["nets"]) if net["name"] == "Y")
     layout = cpsat_run.Layout(inst, 3, [])
-    layout.band_cuts(n, {})
+    layout.band_cuts(n)
     assert held(layout, n, ring(0, 5) | second) == status
     alone = cpsat_run.Layout(inst, 3, [])
     assert held(alone, n, ring(0, 5) | second) == "OPTIMAL"
@@ -287,4 +287,5 @@ def test_a_joined_line_does_not_join_its_two_pads(instances):
     values.update({f"p0_1_{level}_{net}": True for level in cpsat_run.CHANNEL_LEVEL})
     assert cpsat_run.check_connected(inst, geo, values) == ["net A is in more than one piece"]
     layout = cpsat_run.Layout(inst, 3, cpsat_run.GROUPS)
-    assert layout.join_partner == {}
+    pad = (0, 1, cpsat_run.CHANNEL_LEVEL[0])
+    assert all(other[1:] != (1, cpsat_run.CHANNEL_LEVEL[1]) for other, _ in layout.links(pad, net))
