@@ -61,8 +61,20 @@ pub struct Spec {
     pub state: Vec<StateEquation>,
     pub drive: i64,
     pub stages: Vec<Stage>,
+    pub races: Vec<Race>,
     pub name_line: usize,
     pub outputs_line: usize,
+}
+
+/// A declared race: from a rest state whose outputs are `from`, the input vector `inputs`
+/// may settle in any of the output states `to`, and in no other. The race takes the place of
+/// the state functions for that start.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Race {
+    pub inputs: Vec<(String, bool)>,
+    pub from: Vec<(String, bool)>,
+    pub to: Vec<Vec<(String, bool)>>,
+    pub line: usize,
 }
 
 /// One `Q = expr` line of `state`. Names in `function` are inputs or outputs,
@@ -107,6 +119,10 @@ pub struct Stage {
     pub pull_down_line: usize,
     pub pull_up: Network,
     pub pull_up_line: usize,
+    /// Node that the pull-down runs to, where it is no rail: its devices then pass that node's
+    /// value. The same for the pull-up.
+    pub pull_down_source: Option<String>,
+    pub pull_up_source: Option<String>,
     pub nfet_w: Option<Width>,
     pub pfet_w: Option<Width>,
     /// Per gate net, for every device of this stage that it gates.
@@ -215,6 +231,16 @@ struct RawSpec {
     drive: Option<Spanned<i64>>,
     #[serde(default)]
     stage: Vec<Spanned<RawStage>>,
+    #[serde(default)]
+    race: Vec<Spanned<RawRace>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawRace {
+    inputs: Spanned<BTreeMap<String, Spanned<i64>>>,
+    from: Spanned<BTreeMap<String, Spanned<i64>>>,
+    to: Spanned<Vec<Spanned<BTreeMap<String, Spanned<i64>>>>>,
 }
 
 #[derive(Deserialize)]
@@ -223,6 +249,8 @@ struct RawStage {
     output: Spanned<String>,
     pull_down: Spanned<String>,
     pull_up: Spanned<String>,
+    pull_down_source: Option<Spanned<String>>,
+    pull_up_source: Option<Spanned<String>>,
     nfet_w: Option<Spanned<f64>>,
     pfet_w: Option<Spanned<f64>>,
     widths: Option<BTreeMap<Spanned<String>, Spanned<f64>>>,
@@ -341,6 +369,7 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         return Err(error(1, "the spec has no [[stage]]".to_string()));
     }
     let mut stages: Vec<Stage> = Vec::new();
+    let mut sources: Vec<(String, &str, String, usize)> = Vec::new();
     for raw_stage in raw.stage {
         let raw_stage = raw_stage.into_inner();
         let line = line_of(raw_stage.output.span());
@@ -369,6 +398,13 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         };
         let (pull_down, pull_down_line) = network(raw_stage.pull_down, "pull_down")?;
         let (pull_up, pull_up_line) = network(raw_stage.pull_up, "pull_up")?;
+        for (source, key) in [(&raw_stage.pull_down_source, "pull_down_source"), (&raw_stage.pull_up_source, "pull_up_source")] {
+            if let Some(source) = source {
+                sources.push((output.clone(), key, source.get_ref().clone(), line_of(source.span())));
+            }
+        }
+        let pull_down_source = raw_stage.pull_down_source.map(Spanned::into_inner);
+        let pull_up_source = raw_stage.pull_up_source.map(Spanned::into_inner);
 
         let width = |value: Spanned<f64>, key: &str| {
             let width_line = line_of(value.span());
@@ -396,6 +432,8 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
             pull_down_line,
             pull_up,
             pull_up_line,
+            pull_down_source,
+            pull_up_source,
             nfet_w,
             pfet_w,
             widths,
@@ -409,8 +447,19 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         }
     }
 
-    // Gate nets
+    // Gate nets and pass-device sources
     let known = |net: &str| inputs.iter().any(|input| input == net) || stages.iter().any(|stage| stage.output == net);
+    for (output, key, source, line) in &sources {
+        if SUPPLIES.contains(&source.as_str()) {
+            return Err(error(*line, format!("{key} of stage {output} is the supply {source}; a network runs to its rail without the key")));
+        }
+        if source == output {
+            return Err(error(*line, format!("{key} of stage {output} is the stage's own output")));
+        }
+        if !known(source) {
+            return Err(error(*line, format!("undriven node {source}: the {key} of stage {output} names it, but it is no input and no stage drives it")));
+        }
+    }
     for stage in &stages {
         for (network, key, network_line) in [
             (&stage.pull_down, "pull_down", stage.pull_down_line),
@@ -422,9 +471,12 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         }
     }
     let gates_something = |net: &str| {
-        stages
-            .iter()
-            .any(|stage| stage.pull_down.gates().contains(&net) || stage.pull_up.gates().contains(&net))
+        stages.iter().any(|stage| {
+            stage.pull_down.gates().contains(&net)
+                || stage.pull_up.gates().contains(&net)
+                || stage.pull_down_source.as_deref() == Some(net)
+                || stage.pull_up_source.as_deref() == Some(net)
+        })
     };
     for input in &inputs {
         if !gates_something(input) {
@@ -435,7 +487,7 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         if !outputs.contains(&stage.output) && !gates_something(&stage.output) {
             return Err(error(
                 stage.line,
-                format!("node {} is neither an output nor the gate of any device", stage.output),
+                format!("node {} is neither an output nor the gate or source of any device", stage.output),
             ));
         }
     }
@@ -478,6 +530,51 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         }
     }
 
+    // Races
+    let mut races: Vec<Race> = Vec::new();
+    for raw_race in raw.race {
+        let line = line_of(raw_race.span());
+        let raw_race = raw_race.into_inner();
+        let vector = |map: BTreeMap<String, Spanned<i64>>, names: &[String], key: &str| {
+            let mut values = Vec::new();
+            for (net, value) in map {
+                let value_line = line_of(value.span());
+                if !names.contains(&net) {
+                    return Err(error(value_line, format!("{key} of the race names {net}, which is not one of {}", names.join(", "))));
+                }
+                let value = match value.into_inner() {
+                    0 => false,
+                    1 => true,
+                    other => return Err(error(value_line, format!("{key} of the race gives {net} = {other}, not 0 or 1"))),
+                };
+                values.push((net, value));
+            }
+            if let Some(missing) = names.iter().find(|name| !values.iter().any(|(net, _)| net == *name)) {
+                return Err(error(line, format!("{key} of the race gives no value for {missing}")));
+            }
+            values.sort_by_key(|(net, _)| names.iter().position(|name| name == net));
+            Ok(values)
+        };
+        let race_inputs = vector(raw_race.inputs.into_inner(), &inputs, "inputs")?;
+        let from = vector(raw_race.from.into_inner(), &outputs, "from")?;
+        let to_line = line_of(raw_race.to.span());
+        let mut to: Vec<Vec<(String, bool)>> = Vec::new();
+        for outcome in raw_race.to.into_inner() {
+            let outcome = vector(outcome.into_inner(), &outputs, "to")?;
+            if to.contains(&outcome) {
+                return Err(error(to_line, format!("to of the race lists {} twice", describe_vector(&outcome))));
+            }
+            to.push(outcome);
+        }
+        if to.len() < 2 {
+            return Err(error(to_line, "to of the race must list at least two outcomes, or it is no race".to_string()));
+        }
+        if let Some(other) = races.iter().find(|other| other.inputs == race_inputs && other.from == from) {
+            return Err(error(line, format!("the race on line {} already starts from {} under {}", other.line, describe_vector(&from), describe_vector(&race_inputs))));
+        }
+        races.push(Race { inputs: race_inputs, from, to, line });
+    }
+
     Ok(Spec {
         path: path.to_path_buf(),
         name,
@@ -486,9 +583,18 @@ pub fn parse(path: &Path, source: &str) -> Result<Spec, SpecError> {
         state,
         drive,
         stages,
+        races,
         name_line,
         outputs_line,
     })
+}
+
+fn describe_vector(values: &[(String, bool)]) -> String {
+    values
+        .iter()
+        .map(|(net, value)| format!("{net}={}", u8::from(*value)))
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 /// Converts a width in µm to nm, on the 5 nm grid.
@@ -707,10 +813,14 @@ impl<'a> SwitchModel<'a> {
     fn drive(&self, word: u32, stage: &Stage) -> Drive {
         let down = stage.pull_down.conducts(&|gate| self.value(word, gate));
         let up = stage.pull_up.conducts(&|gate| !self.value(word, gate));
+        let down_value = stage.pull_down_source.as_deref().is_some_and(|node| self.value(word, node));
+        let up_value = stage.pull_up_source.as_deref().is_none_or(|node| self.value(word, node));
+        let level = |high: bool| if high { Drive::High } else { Drive::Low };
         match (up, down) {
+            (true, true) if up_value == down_value => level(up_value),
             (true, true) => Drive::Fight,
-            (true, false) => Drive::High,
-            (false, true) => Drive::Low,
+            (true, false) => level(up_value),
+            (false, true) => level(down_value),
             (false, false) => Drive::Off,
         }
     }
@@ -856,6 +966,13 @@ impl<'a> SwitchModel<'a> {
 /// * in every state it can settle in, each node is driven by one of its
 ///   networks, unless it may hold.
 ///
+/// A network with a named source passes that node's value when it conducts,
+/// and two conducting networks of a stage fight only where they pass different
+/// values. Where a declared race starts (its input vector, applied to a rest
+/// state with its outputs), the settled states take the place of the state
+/// functions: each must be one of the race's outcomes, and each outcome must be
+/// reached by some firing order.
+///
 /// Only an output whose own state equation names it may hold, because a
 /// handshake cell can idle in any state for as long as its environment likes,
 /// and charge left on an inner node with no conducting network leaks away.
@@ -886,8 +1003,60 @@ pub fn check(spec: &Spec) -> Result<(), SpecError> {
         }
     }
 
+    // Declared races take the place of the state functions at their starts
+    let matches = |word: u32, values: &[(String, bool)]| values.iter().all(|(net, value)| model.value(word, net) == *value);
+    let mut reached: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); spec.races.len()];
+    let mut started = vec![false; spec.races.len()];
+    for (start, settled) in &outcomes {
+        let Some(number) = spec.races.iter().position(|race| matches(*start, &race.inputs) && matches(*start, &race.from)) else {
+            continue;
+        };
+        let race = &spec.races[number];
+        started[number] = true;
+        for &word in settled {
+            match race.to.iter().position(|outcome| matches(word, outcome)) {
+                Some(outcome) => {
+                    reached[number].insert(outcome);
+                }
+                None => {
+                    return Err(spec.error(
+                        race.line,
+                        format!(
+                            "{} is reached for {} from {}, which the race does not declare",
+                            model.describe(word, &spec.outputs),
+                            model.describe(*start, &spec.inputs),
+                            model.describe(*start, &spec.outputs)
+                        ),
+                    ));
+                }
+            }
+        }
+    }
+    for (number, race) in spec.races.iter().enumerate() {
+        if !started[number] {
+            return Err(spec.error(
+                race.line,
+                format!("the race starts from {}, which is no rest state of the cell", describe_vector(&race.from)),
+            ));
+        }
+        if let Some(outcome) = (0..race.to.len()).find(|outcome| !reached[number].contains(outcome)) {
+            return Err(spec.error(
+                race.line,
+                format!(
+                    "the race declares {} for {} from {}, which no firing order reaches",
+                    describe_vector(&race.to[outcome]),
+                    describe_vector(&race.inputs),
+                    describe_vector(&race.from)
+                ),
+            ));
+        }
+    }
+
     // Compare with the state functions
     for (start, settled) in outcomes {
+        if spec.races.iter().any(|race| matches(start, &race.inputs) && matches(start, &race.from)) {
+            continue;
+        }
         for equation in &spec.state {
             let expected = equation.function.evaluate(&|net| model.value(start, net));
             for &word in &settled {
@@ -962,8 +1131,8 @@ pub fn netlist(spec: &Spec) -> Result<Netlist, SpecError> {
         let scale = if spec.outputs.contains(&stage.output) { spec.drive } else { 1 };
         for polarity in [Polarity::N, Polarity::P] {
             let (network, rail, bulk, letter, default, stage_width) = match polarity {
-                Polarity::N => (&stage.pull_down, "VGND", "VNB", 'n', NFET_DEFAULT_NM, stage.nfet_w),
-                Polarity::P => (&stage.pull_up, "VPWR", "VPB", 'p', PFET_DEFAULT_NM, stage.pfet_w),
+                Polarity::N => (&stage.pull_down, stage.pull_down_source.as_deref().unwrap_or("VGND"), "VNB", 'n', NFET_DEFAULT_NM, stage.nfet_w),
+                Polarity::P => (&stage.pull_up, stage.pull_up_source.as_deref().unwrap_or("VPWR"), "VPB", 'p', PFET_DEFAULT_NM, stage.pfet_w),
             };
 
             let mut inner_nodes: Vec<String> = Vec::new();

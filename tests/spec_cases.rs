@@ -44,7 +44,10 @@ fn bad_specs_give_exactly_their_errors() {
         let partner = if extension == "toml" { "err" } else { "toml" };
         assert!(cases.contains(&format!("{stem}.{partner}")), "{file} has no .{partner}");
     }
-    for required in ["parse", "unknown_net", "undriven_node", "wrong_function", "fight", "narrow_nfet"] {
+    for required in [
+        "parse", "unknown_net", "undriven_node", "wrong_function", "fight", "narrow_nfet", "race_undeclared", "race_unreached",
+        "pass_undriven", "mutex_without_race",
+    ] {
         assert!(cases.contains(&format!("{required}.toml")), "no bad spec {required}.toml");
     }
 
@@ -350,4 +353,56 @@ fn state_array_with_two_outputs() {
 
     let wrong = text.replace("\"QN = !(A&B | Q&(A|B))\"", "\"QN = A&B | Q&(A|B)\"");
     assert!(build_text(&wrong).unwrap_err().starts_with("inline.toml:6: QN settles to 1 for A=0 B=0 from Q=1 QN=0"));
+}
+
+// Pass devices and races
+
+fn mutex_text() -> String {
+    fs::read_to_string(repository("tests/cases/mutex2_1.toml")).unwrap()
+}
+
+#[test]
+fn mutex_filter_pfets_run_from_the_other_latch_node() {
+    let netlist = spec::build(&repository("tests/cases/mutex2_1.toml")).unwrap();
+    let filters: Vec<(&str, &str, &str)> = netlist
+        .devices
+        .iter()
+        .filter(|device| device.model == PFET_MODEL && (device.drain == "G1" || device.drain == "G2"))
+        .map(|device| (device.drain.as_str(), device.gate.as_str(), device.source.as_str()))
+        .collect();
+    assert_eq!(filters.len(), 2 * filters.iter().filter(|(drain, _, _)| *drain == "G1").count());
+    assert!(filters.iter().all(|filter| *filter == ("G1", "X1", "X2") || *filter == ("G2", "X2", "X1")), "{filters:?}");
+}
+
+#[test]
+fn a_race_is_refused_where_it_does_not_hold() {
+    let race = "to = [{ G1 = 1, G2 = 0 }, { G1 = 0, G2 = 1 }]";
+    let cases = [
+        (mutex_text().replace(race, "to = [{ G1 = 1, G2 = 0 }, { G1 = 0, G2 = 2 }]"), "10: to of the race gives G2 = 2, not 0 or 1"),
+        (mutex_text().replace("from = { G1 = 0, G2 = 0 }", "from = { G1 = 0, X1 = 0 }"), "9: from of the race names X1, which is not one of G1, G2"),
+        (mutex_text().replace("inputs = { R1 = 1, R2 = 1 }", "inputs = { R1 = 1 }"), "7: inputs of the race gives no value for R2"),
+        (mutex_text().replace(race, "to = [{ G1 = 1, G2 = 0 }]"), "10: to of the race must list at least two outcomes, or it is no race"),
+        (mutex_text().replace(race, "to = [{ G1 = 1, G2 = 0 }, { G2 = 0, G1 = 1 }]"), "10: to of the race lists G1=1 G2=0 twice"),
+        (
+            mutex_text().replace("from = { G1 = 0, G2 = 0 }", "from = { G1 = 1, G2 = 1 }"),
+            "7: the race starts from G1=1 G2=1, which is no rest state of the cell",
+        ),
+        (
+            mutex_text().replace("[[stage]]\noutput = \"X1\"", &format!("[[race]]\ninputs = {{ R1 = 1, R2 = 1 }}\nfrom = {{ G1 = 0, G2 = 0 }}\n{race}\n\n[[stage]]\noutput = \"X1\"")),
+            "12: the race on line 7 already starts from G1=0 G2=0 under R1=1 R2=1",
+        ),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"VPWR\""), "32: pull_up_source of stage G2 is the supply VPWR; a network runs to its rail without the key"),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"G2\""), "32: pull_up_source of stage G2 is the stage's own output"),
+    ];
+    for (text, expected) in cases {
+        assert_eq!(build_text(&text).unwrap_err(), format!("inline.toml:{expected}"));
+    }
+}
+
+#[test]
+fn a_pass_device_fights_only_a_different_value() {
+    // The pull-up passes X2, which is high whenever X1 turns the pull-down on, so they fight.
+    let fighting = mutex_text().replace("pull_down = \"X1\"\npull_up = \"X1\"\npull_up_source = \"X2\"", "pull_down = \"X1\"\npull_up = \"R2\"\npull_up_source = \"X2\"");
+    let error = build_text(&fighting).unwrap_err();
+    assert!(error.contains("both networks of stage G1 conduct"), "{error}");
 }
