@@ -226,7 +226,7 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - 1
      - 0
 
-The whole searches, placement bound and narrower widths included, took 56.8 s for c2_1, 47.7 s for ac2p_1, 74.0 s for c2_2 and 128.4 s for c2_4. The model of c2_4 at 7 sites, the largest built, has 13 275 variables and 122 781 assertions. c2r_1 has no width. Its 7 sites gave no answer within 1.5e9 rlimit for seed 1 (1064.7 s, 9 rounds), nor within 2e9 for seed 3, and its 8 and 9 sites did no better on the model of f2abdae. With the pin rule of RESET_B alone, 9 sites was sat after 425.8 million, while 7 sites gave no answer within 6e8, so the pin of the gate-only RESET_B is what binds. Its pad sits on the channel level between the pads of its neighbours, and its li1 can reach a second platform track only where a neighbouring column has no pad in that half.
+The whole searches, placement bound and narrower widths included, took 56.8 s for c2_1, 47.7 s for ac2p_1, 74.0 s for c2_2 and 128.4 s for c2_4. c2_1 alone, run again with `make bench-solve` at caca27f while the machine had a load of about 2 on its 8 cores, took 25.9 s for the same 51.2 million rlimit, within its 30 s on one core. The model of c2_4 at 7 sites, the largest built, has 13 275 variables and 122 781 assertions. c2r_1 has no width. Its 7 sites gave no answer within 1.5e9 rlimit for seed 1 (1064.7 s, 9 rounds), nor within 2e9 for seed 3, and its 8 and 9 sites did no better on the model of f2abdae. With the pin rule of RESET_B alone, 9 sites was sat after 425.8 million, while 7 sites gave no answer within 6e8, so the pin of the gate-only RESET_B is what binds. Its pad sits on the channel level between the pads of its neighbours, and its li1 can reach a second platform track only where a neighbouring column has no pad in that half.
 
 c2r_1 does have a layout at 7 sites. solve/cpsat_run.py, run by hand at 7 sites with two workers in place of the runner's one, found a connected layout after 2169 of deterministic time (2777 s, seed 1, local run on the model of b239314). It puts RESET_B in the last column of the lower half, where the pad reaches the two outermost platform tracks, and the ten devices of the core in the first three columns with the A and B lines joined through all four bands. z3 accepts that layout pinned into its own model in 4.4 million rlimit, and proves 6 sites unsat in 20.5 million, so 7 sites (17.52 um2, 1.75 times maj3_1) is the least width of c2r_1 under the model. With only the device places of that layout fixed, z3 found a routing in 108.2 s (76.6 million rlimit, 344 rounds of cuts). Asked only to keep RESET_B's two devices in an outermost column, it gave no answer in 30 minutes, so most of the search goes into the placement of the other twelve devices.
 
