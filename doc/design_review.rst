@@ -58,8 +58,8 @@ Findings
    * - R9
      - From idle, R1 = R2 = 1 turns on both NAND pull-downs and then both pull-ups, and the filter pfet's source is a latch node, which a pull-up expression cannot state.
      - minor
-     - A spec can declare a pass device from a named node, and a race vector with the next states it may reach.
-     - Not built yet: the spec check on mutex2_1.
+     - A stage names the node its pull-up or pull-down runs to (pull_up_source, pull_down_source), and a ``[[race]]`` table declares the input vector, the outputs it starts from and the output states it may settle in. The switch-level check accepts exactly those outcomes at that start.
+     - tests/spec_cases.rs: the mutex spec passes the check with its filter pfets from the other latch node, and the bad specs in tests/cases/bad_specs refuse the same spec without its race (the error of the finding), with an outcome left out of the race, with an outcome no order reaches and with a pass device from an undriven node.
    * - R10
      - With poly.2 dropped from the SMT writer, z3 and CP-SAT disagreed and the build stopped before drawing, so signoff saw a crash or an old GDS instead of a DRC error.
      - minor
