@@ -358,12 +358,12 @@ fn state_array_with_two_outputs() {
 // Pass devices and races
 
 fn mutex_text() -> String {
-    fs::read_to_string(repository("tests/cases/mutex2_1.toml")).unwrap()
+    fs::read_to_string(repository("cells/mutex2_1.toml")).unwrap()
 }
 
 #[test]
 fn mutex_filter_pfets_run_from_the_other_latch_node() {
-    let netlist = spec::build(&repository("tests/cases/mutex2_1.toml")).unwrap();
+    let netlist = spec::build(&repository("cells/mutex2_1.toml")).unwrap();
     let filters: Vec<(&str, &str, &str)> = netlist
         .devices
         .iter()
@@ -391,8 +391,8 @@ fn a_race_is_refused_where_it_does_not_hold() {
             mutex_text().replace("[[stage]]\noutput = \"X1\"", &format!("[[race]]\ninputs = {{ R1 = 1, R2 = 1 }}\nfrom = {{ G1 = 0, G2 = 0 }}\n{race}\n\n[[stage]]\noutput = \"X1\"")),
             "12: the race on line 7 already starts from G1=0 G2=0 under R1=1 R2=1",
         ),
-        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"VPWR\""), "32: pull_up_source of stage G2 is the supply VPWR; a network runs to its rail without the key"),
-        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"G2\""), "32: pull_up_source of stage G2 is the stage's own output"),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"VPWR\""), "35: pull_up_source of stage G2 is the supply VPWR; a network runs to its rail without the key"),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"G2\""), "35: pull_up_source of stage G2 is the stage's own output"),
     ];
     for (text, expected) in cases {
         assert_eq!(build_text(&text).unwrap_err(), format!("inline.toml:{expected}"));
@@ -405,4 +405,9 @@ fn a_pass_device_fights_only_a_different_value() {
     let fighting = mutex_text().replace("pull_down = \"X1\"\npull_up = \"X1\"\npull_up_source = \"X2\"", "pull_down = \"X1\"\npull_up = \"R2\"\npull_up_source = \"X2\"");
     let error = build_text(&fighting).unwrap_err();
     assert!(error.contains("both networks of stage G1 conduct"), "{error}");
+}
+
+#[test]
+fn mutex2_1_matches_the_hand_written_reference() {
+    matches_its_reference("cells/mutex2_1.toml", "tests/cases/yamuk__mutex2_1.cdl", 14);
 }

@@ -6,7 +6,7 @@ Yamuk is a library of asynchronous handshake cells for SKY130 (C-elements and a 
 
 A spec in cells/ names the cell's pins, its next-state function, its stages as pull-down and pull-up networks, and its drive (cells/c2_1.toml is the smallest example). The drive is a whole number from 1 to 8, and the cells of the plan use 1, 2, 4 and 8. The last stage is scaled by it and folds into fingers of at most the band height, so at the template's sizing each of its devices has as many fingers as the drive. No device of any stage may fold into more than 8 fingers. The layout model grows with the square of the device count, and the solve stage's budget is planned for cells up to c2_8, whose 26 devices are the most in the plan. So a larger drive or a wider device is refused when the spec is read, with the file, the line and the reason, before anything is written.
 
-A network runs from its stage's output to VGND (pull_down) or VPWR (pull_up), unless the stage names another node with pull_down_source or pull_up_source. Its devices then take their source from that node and pass its value, as the mutex's filter pfets do from the other latch node (tests/cases/mutex2_1.toml). The switch-level check fires the excited stages in every order and holds each settled state to the state functions. Where the outcome is a race by design, a `[[race]]` table gives the input vector, the outputs it starts from and every output state it may settle in. The check then accepts exactly those outcomes at that start, and refuses an outcome the race leaves out and a declared outcome that no order reaches:
+A network runs from its stage's output to VGND (pull_down) or VPWR (pull_up), unless the stage names another node with pull_down_source or pull_up_source. Its devices then take their source from that node and pass its value, as the mutex's filter pfets do from the other latch node (cells/mutex2_1.toml). The switch-level check fires the excited stages in every order and holds each settled state to the state functions. Where the outcome is a race by design, a `[[race]]` table gives the input vector, the outputs it starts from and every output state it may settle in. The check then accepts exactly those outcomes at that start, and refuses an outcome the race leaves out and a declared outcome that no order reaches:
 
 ```toml
 [[race]]
