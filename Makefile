@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs cases block bench-solve area FORCE
+.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs cases benches block bench-solve area FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -23,6 +23,7 @@ check: all
 	@$(STAGE) "cargo test and Python tests" 3 $(MAKE) --no-print-directory tests
 	@$(STAGE) "proofs and CP-SAT cross-check" 4 $(MAKE) --no-print-directory proofs
 	@$(STAGE) "test cases, lvs, drc and operating point" 2 $(MAKE) --no-print-directory cases
+	@$(STAGE) "mutex overlap at tt" 2 $(MAKE) --no-print-directory benches
 	@$(STAGE) "block flow" 6 $(MAKE) --no-print-directory block
 	@$(STAGE) "signoff run" 21 signoff run signoff/yamuk.toml; status=$$?; \
 	$(STAGE) "signoff run, Magic views" 2 signoff run signoff/yamuk-mag.toml --only drc,abutment,lvs,faults || status=1; \
@@ -83,6 +84,12 @@ cases: $(YAMUK) .venv/.installed
 	$(YAMUK) build tests/cases/special_nfet.toml --out build/cases
 	signoff run signoff/yamuk-cases.toml --only lock,lvs,drc
 	$(PYTHON) sim/op.py --deck tests/cases/special_nfet_op.spice --cdl build/cases/cdl/yamuk__special_nfet.cdl --out build/cases/op
+
+# the mutex's grant overlap at acquisition and handover, at tt into its 10 fF
+benches: build/cdl/yamuk__mutex2_1.cdl .venv/.installed
+	$(PYTHON) sim/mutex_overlap.py --cdl $< --out build/mutex_overlap
+
+build/cdl/yamuk__mutex2_1.cdl: build/gds/yamuk__mutex2_1.gds
 
 # the routed block: every cell between kit cells in four orientations, and a pipeline of c2_1
 block: library $(SITE_LEF)
