@@ -48,7 +48,7 @@ Findings
    * - R7
      - At handover under load, G1 is still falling through the filter nfet when G2 rises. The peak of min(G1, G2) is 9.2% of VDD at 10 fF and 17.8% at 20 fF at tt, and 12.8% at 10 fF at the skewed section at 100 °C. The planned bench tested acquisition only.
      - serious
-     - The overlap bench also hands the grant over in both orders at the grants' max_capacitance, and the output stage is sized or buffered until every corner and section passes. The datasheet states the threshold with its load. Each filter nfet of mutex2_1 has two fingers (1.3 µm), sized for 10 fF. A wider filter pfet did not help, and two kit-sized inverters after each grant still gave 5.6% at 10 fF, because their own 0.65 µm nfet falls as slowly.
+     - The overlap bench also hands the grant over in both orders at the grants' max_capacitance, and the output stage is sized or buffered until every corner and section passes. The datasheet states the threshold with its load. Each filter nfet of mutex2_1 has two fingers (1.3 µm), sized for 10 fF. In local runs of the same bench on scratch netlists before dca971f, one finger gave 29% at 10 fF with the loads unequal, a wider filter pfet did not help, and two kit-sized inverters after each grant still gave 5.6%, because their own 0.65 µm nfet falls as slowly.
      - sim/mutex_overlap.py in ``make check`` (``make benches``) at tt: acquisition with the requests 1 fs to 100 ps apart in both orders, and handover in both orders with each grant at 0 and 10 fF. The worst overlap is 0.61% of VDD, with the released grant at 10 fF and the other unloaded (run on the reference netlist at dca971f). Its tests in sim/tests hold the overlap measurement to a hand calculation. Not built yet: the corners, sections and mismatch behind the locked rows mutex_overlap and mutex_overlap_mismatch.
    * - R8
      - The keeper ratio is worst at the skewed section at −40 °C, and the mutex handover fails at the other skew while tt and ss pass. The installed sf section holds the fast nfet, against its comment (a 0.65 µm nfet gives 327, 295 and 264 µA in sf, tt and fs).
