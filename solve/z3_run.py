@@ -23,9 +23,17 @@ LOGIC = "QF_FD"
 PARAMS = {"random_seed": SEED}
 
 # A piece of a net that an answer leaves apart gives a cut for its own region and for that
-# region grown by each ring of neighbouring points up to this many. On c2_1 at 5 sites, seed 1,
-# no ring took 4 rounds (3.3 s) and one ring 26 rounds (43.6 s), so the cuts stay narrow.
-RINGS = 0
+# region grown by each ring of neighbouring points up to this many. At the least width of each
+# cell, seed 1, 0 to 3 rings took these rlimit counts in millions (local runs at dca971f):
+#
+#   c2_1      51.2   19.3   27.4   19.4
+#   ac2p_1    38.3   25.2    5.2   15.8
+#   c2_2      70.4   87.4   38.4   85.4
+#   c2_4     123.8  258.3  152.6  188.7
+#   mutex2_1  1409    818    654    558
+#
+# Two rings give the least sum over the small cells and a little over half the mutex's count.
+RINGS = 2
 
 DECLARATION = re.compile(r"\(declare-const\s+([^\s()|]+)\s+(Bool|Int)\s*\)")
 
