@@ -419,7 +419,7 @@ def run(cdl, out, load, ngspice="ngspice"):
     out.mkdir(parents=True, exist_ok=True)
     for case in all_cases:
         (out / f"{case.name}.txt").unlink(missing_ok=True)
-    (out / f"{CELL}.spice").write_text(op.spice_netlist(cdl_text, cdl))
+    (out / f"{CELL}.spice").write_text(op.spice_netlist(cdl_text, cdl, "sim/mutex_overlap.py"))
     shutil.copyfile(spinit, out / ".spiceinit")
     (out / DECK).write_text(deck_text(all_cases, cdl, load))
 

@@ -32,9 +32,9 @@ class OpError(Exception):
     pass
 
 
-def spice_netlist(cdl_text, source):
+def spice_netlist(cdl_text, source, writer="sim/op.py"):
     """The CDL with every M element called as the kit's subcircuit of that model."""
-    lines = [f"* written by sim/op.py from {source}"]
+    lines = [f"* written by {writer} from {source}"]
     for line in cdl_text.splitlines():
         if line[:1] in ("M", "m"):
             line = "X" + line[1:]
