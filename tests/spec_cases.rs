@@ -391,8 +391,8 @@ fn a_race_is_refused_where_it_does_not_hold() {
             mutex_text().replace("[[stage]]\noutput = \"X1\"", &format!("[[race]]\ninputs = {{ R1 = 1, R2 = 1 }}\nfrom = {{ G1 = 0, G2 = 0 }}\n{race}\n\n[[stage]]\noutput = \"X1\"")),
             "12: the race on line 7 already starts from G1=0 G2=0 under R1=1 R2=1",
         ),
-        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"VPWR\""), "35: pull_up_source of stage G2 is the supply VPWR; a network runs to its rail without the key"),
-        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"G2\""), "35: pull_up_source of stage G2 is the stage's own output"),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"VPWR\""), "36: pull_up_source of stage G2 is the supply VPWR; a network runs to its rail without the key"),
+        (mutex_text().replace("pull_up_source = \"X1\"", "pull_up_source = \"G2\""), "36: pull_up_source of stage G2 is the stage's own output"),
     ];
     for (text, expected) in cases {
         assert_eq!(build_text(&text).unwrap_err(), format!("inline.toml:{expected}"));
