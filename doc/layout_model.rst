@@ -82,7 +82,7 @@ Connectivity
 
 A net must be in one piece, and we hold that with cuts. For a region of the grid, a net with terminals both inside and outside it must use a point next to the region, or an mcon that leaves it. Every connected layout meets every such cut, so adding cuts never removes a layout.
 
-The model itself holds the cuts of a fixed family of regions: the part left of each line, the part below each level, and every band of neighbouring lines within each half. In these cuts any point the net holds stands for a terminal on its own side, because every point must reach a terminal: a net that holds a point inside the region and has a terminal outside it, or the other way round, uses a point next to the region. Each terminal and each held point feeds one indicator for its line and half and one for its level, and the sides of every region are read from those indicators, which keeps the group to a few clauses for each region. The rule that a point has two neighbours of its net is written as one clause for each neighbour, saying that the others hold at least one, with no auxiliary variable for the pairs. The runner solves the model, finds the pieces of every net in the answer, and for each piece adds the cut of its region (or, for a piece without a terminal, a cut that it needs a terminal or a way out). It then solves again in the same incremental solver, until an answer has every net in one piece or the width is unsat. An answer is accepted only when every net is one piece, and an unsat answer with cuts is unsat for the connected model too, because the cuts follow from connectivity. The cuts of each width are written to build/solve/CELL/cuts_W.smt2, so that the model and its cuts can be solved again on their own.
+The model itself holds the cuts of a fixed family of regions: the part left of each line, the part below each level, and every band of neighbouring lines within each half. In these cuts any point the net holds stands for a terminal on its own side, because every point must reach a terminal: a net that holds a point inside the region and has a terminal outside it, or the other way round, uses a point next to the region. Each terminal and each held point feeds one indicator for its line and half and one for its level, and the sides of every region are read from those indicators, which keeps the group to a few clauses for each region. The rule that a point has two neighbours of its net is written as one clause for each neighbour, saying that the others hold at least one, with no auxiliary variable for the pairs. The runner solves the model, finds the pieces of every net in the answer, and for each piece adds the cut of its region and of that region grown by one and by two rings of neighbouring points (or, for a piece without a terminal, a cut that it needs a terminal or a way out). It then solves again in the same incremental solver, until an answer has every net in one piece or the width is unsat. An answer is accepted only when every net is one piece, and an unsat answer with cuts is unsat for the connected model too, because the cuts follow from connectivity. The cuts of each width are written to build/solve/CELL/cuts_W.smt2, so that the model and its cuts can be solved again on their own.
 
 A search that runs out of its count of rounds (400) or of its rlimit fails, as does an unknown answer.
 
