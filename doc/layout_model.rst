@@ -140,7 +140,7 @@ The placement groups alone (placement, diffusion, contacts, breaks, poly, pads) 
 Solver
 ------
 
-The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. The runner loads the model, reads each answer and adds each round's cuts through z3's C interface, which leaves the search as it was and saves the Python around it. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for every cell of cells/ and then for the specs that wait in tests/cases and the bench instances: c2_4, the 14-device c2r_1 and the 26-device c2_8. A run at 8fe1b43, with other jobs on the machine, gave these figures. The seconds are high by an unknown share, while the counts are exact:
+The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the model into its SAT core and stays incremental, so the cuts of each round join the same search. Seed, rlimit and the count of rounds are fixed, so every machine gives the same layout. The runner loads the model, reads each answer and adds each round's cuts through z3's C interface, which leaves the search as it was and saves the Python around it. `make bench-solve` prints each width's answer, seconds, rlimit count, rounds and cuts for every cell of cells/ and then for the bench instances in tests/cases/bench, the 14-device c2r_1 and the 26-device c2_8. A run at 3a2a49c on one core, beside a CI run on two others, gave these figures for the cells. The seconds are high by an unknown share, while the counts are exact. The mutex's placement groups already refuse 6 sites, so its row at 6 is the proof that the runner answers after the search.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - 12
      - 4
      - unsat
-     - 1.55
+     - 0.82
      - 3 057 691
      - 1
      - 0
@@ -165,31 +165,31 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - 12
      - 5
      - sat
-     - 53.41
-     - 51 186 477
-     - 22
-     - 126
+     - 15.92
+     - 27 397 614
+     - 6
+     - 66
    * - ac2p_1
      - 8
      - 4
      - unsat
-     - 2.11
-     - 6 365 429
+     - 1.74
+     - 5 715 284
      - 3
-     - 18
+     - 50
    * - ac2p_1
      - 8
      - 5
      - sat
-     - 44.11
-     - 38 301 971
-     - 36
-     - 233
+     - 1.70
+     - 5 198 902
+     - 4
+     - 55
    * - c2_2
      - 14
      - 5
      - unsat
-     - 2.55
+     - 1.83
      - 5 898 026
      - 1
      - 0
@@ -197,36 +197,46 @@ The runner uses z3's finite-domain solver (logic QF_FD), which bit-blasts the mo
      - 14
      - 6
      - sat
-     - 68.99
-     - 70 386 482
-     - 18
-     - 138
+     - 21.36
+     - 38 443 626
+     - 15
+     - 264
    * - c2_4
      - 18
      - 6
      - unsat
-     - 9.50
-     - 12 835 169
+     - 7.65
+     - 15 173 615
      - 2
-     - 11
+     - 33
    * - c2_4
      - 18
      - 7
      - sat
-     - 115.30
-     - 123 755 363
-     - 15
-     - 107
-   * - c2r_1
+     - 98.85
+     - 152 645 832
+     - 19
+     - 434
+   * - mutex2_1
      - 14
      - 6
      - unsat
-     - 11.91
-     - 20 512 822
+     - 1.51
+     - 6 523 288
      - 1
      - 0
+   * - mutex2_1
+     - 14
+     - 7
+     - sat
+     - 358.78
+     - 654 197 382
+     - 55
+     - 1546
 
-The whole searches, placement bound and narrower widths included, took 56.8 s for c2_1, 47.7 s for ac2p_1, 74.0 s for c2_2 and 128.4 s for c2_4. c2_1 alone, run again with `make bench-solve` at caca27f while the machine had a load of about 2 on its 8 cores, took 25.9 s for the same 51.2 million rlimit, within its 30 s on one core. The model of c2_4 at 7 sites, the largest built, has 13 275 variables and 122 781 assertions. c2r_1 has no width. Its 7 sites gave no answer within 1.5e9 rlimit for seed 1 (1064.7 s, 9 rounds), nor within 2e9 for seed 3, and its 8 and 9 sites did no better on the model of f2abdae. With the pin rule of RESET_B alone, 9 sites was sat after 425.8 million, while 7 sites gave no answer within 6e8, so the pin of the gate-only RESET_B is what binds. Its pad sits on the channel level between the pads of its neighbours, and its li1 can reach a second platform track only where a neighbouring column has no pad in that half.
+The whole searches, placement bound and narrower widths included, took 17.7 s for c2_1, 4.6 s for ac2p_1, 24.7 s for c2_2, 108.6 s for c2_4 and 362.6 s for mutex2_1. So c2_1 is within its 30 s on one core, and c2_4 and mutex2_1 are over the 90 s of a central cell. The model of mutex2_1 at 7 sites has 13 279 variables and 121 218 assertions, and that of c2_4 13 275 and 122 781. Each piece's cut also covers its region grown by one and two rings of neighbouring points. Against cuts of the piece alone, that took the rlimit counts at the least widths from 51.2 to 27.4 million for c2_1, 38.3 to 5.2 for ac2p_1, 70.4 to 38.4 for c2_2 and 1409 to 654 for mutex2_1, and from 123.8 to 152.6 for c2_4 (local runs at dca971f, seed 1). One ring and three rings gave larger sums.
+
+c2r_1 is not a library cell yet. Its 6 sites are unsat after 20.5 million rlimit (11.91 s in the run at 8fe1b43). On the model of f2abdae with cuts of the piece alone, its 7 sites gave no answer within 1.5e9 rlimit for seed 1 (1064.7 s, 9 rounds), nor within 2e9 for seed 3. With the pin rule of RESET_B alone, 9 sites was sat after 425.8 million, while 7 sites gave no answer within 6e8, so the pin of the gate-only RESET_B is what binds. Its pad sits on the channel level between the pads of its neighbours, and its li1 can reach a second platform track only where a neighbouring column has no pad in that half. With two rings, z3 found 7 sites after 3.68e9 rlimit (1464 s, 9 rounds, local run with the runner of 3a2a49c and other jobs on the machine), far over its 90 s and over the solve stage.
 
 c2r_1 does have a layout at 7 sites. solve/cpsat_run.py, run by hand at 7 sites with two workers in place of the runner's one, found a connected layout after 2169 of deterministic time (2777 s, seed 1, local run on the model of b239314). It puts RESET_B in the last column of the lower half, where the pad reaches the two outermost platform tracks, and the ten devices of the core in the first three columns with the A and B lines joined through all four bands. z3 accepts that layout pinned into its own model in 4.4 million rlimit, and proves 6 sites unsat in 20.5 million, so 7 sites (17.52 um2, 1.75 times maj3_1) is the least width of c2r_1 under the model. With only the device places of that layout fixed, z3 found a routing in 108.2 s (76.6 million rlimit, 344 rounds of cuts). Asked only to keep RESET_B's two devices in an outermost column, it gave no answer in 30 minutes, so most of the search goes into the placement of the other twelve devices.
 
