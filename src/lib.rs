@@ -11,6 +11,7 @@ pub mod lef;
 pub mod liberty;
 pub mod library;
 pub mod mag;
+pub mod measure;
 pub mod model;
 pub mod netlist;
 pub mod rails;
