@@ -13,7 +13,7 @@ SITE_LEF := build/lef/yamuk_double.lef
 GDS := $(CELLS:%=build/gds/yamuk__%.gds)
 LEF := $(CELLS:%=build/lef/yamuk__%.lef)
 
-.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs cases benches block bench-solve area FORCE
+.PHONY: all setup library cell-list redraw check tests cargo-test python-test rails proofs cases benches block bench-solve area verilog build-verilog FORCE
 
 all:
 	@$(STAGE) "set-up and cargo build" 5 $(MAKE) --no-print-directory setup
@@ -46,7 +46,7 @@ $(SITE_LEF): $(YAMUK)
 	$(YAMUK) site --out $@
 
 # cells, one yamuk process each, and signoff's list of them
-library: $(GDS) $(LEF) cell-list
+library: $(GDS) $(LEF) cell-list build-verilog
 
 build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) solve/z3_run.py .venv/.installed
 	$(YAMUK) build $< --out build
@@ -55,6 +55,15 @@ build/gds/yamuk__%.gds build/lef/yamuk__%.lef: cells/%.toml $(YAMUK) solve/z3_ru
 # spec does.
 cell-list: $(YAMUK)
 	$(YAMUK) library-list $(CELLS:%=cells/%.toml) --out signoff/yamuk-library.toml
+
+# each cell's Verilog model, committed in verilog/ and held there by cargo test and by
+# signoff's rebuilt check against the copy that every make writes into build/verilog
+verilog: $(YAMUK)
+	$(YAMUK) verilog $(CELLS:%=cells/%.toml) --out verilog
+
+build-verilog: $(YAMUK)
+	rm -rf build/verilog
+	$(YAMUK) verilog $(CELLS:%=cells/%.toml) --out build/verilog
 
 # every cell drawn again from its last z3 result, with no new solve
 redraw: $(YAMUK)

@@ -73,8 +73,8 @@ Findings
    * - R12
      - Two one-output UDPs that read each other's grant both see the other low when R1 and R2 rise in one time step, so gate-level simulation shows G1 = G2 = 1. signoff logic moves one input at a time and does not see it.
      - minor
-     - One model for both grants with a stated tie rule that drives both to x.
-     - Not built yet: the test with simultaneous requests.
+     - One model for both grants with a stated tie rule that drives both to x. verilog/yamuk__mutex2_1.v, written by ``yamuk verilog`` from the spec, has a UDP for each grant that reads both requests and the other grant, and the spec's race gives x in the row where both requests meet both grants low.
+     - tests/verilog.rs runs tests/cases/verilog/mutex2_1_tb.v in Icarus Verilog: requests one at a time, a handover, and both requests in one time step, which must leave both grants at x, with a monitor that fails on both grants high. The same testbench fails on the model with its x rows turned into holds. The specify block, whose delays come from the Liberty, is not built yet.
    * - R13
      - The kit's deck wants li.5 (0.08 µm), m1.5 (0.06 µm) and via.5a (0.085 µm) on two opposite sides, and flagged a licon with 0.08 µm on the left and top only.
      - minor

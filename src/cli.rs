@@ -1,6 +1,6 @@
 //! The yamuk command line.
 
-use crate::{area, block, cdl, gds, instance, lef, liberty, library, mag, model, rails, realise, spec, util};
+use crate::{area, block, cdl, gds, instance, lef, liberty, library, mag, model, rails, realise, spec, util, verilog};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -17,6 +17,7 @@ const USAGE: &str = "usage:
   yamuk block CELL.toml... --lef-dir DIR --out DIR the routed block's netlist, flow hooks and
                                                    provisional Liberty, from every spec and its LEF
   yamuk library-list CELL.toml... --out FILE       signoff's cell list, from every spec
+  yamuk verilog CELL.toml... --out DIR             each cell's Verilog model, DIR/yamuk__CELL.v
   yamuk area --run RUN --out FILE [--lef-dir DIR]  the area table of every committed cell LEF against
                                                    the kit's maj3, naming RUN as the run that made it";
 
@@ -102,6 +103,20 @@ fn dispatch(args: &[String]) -> Result<(), String> {
                 return Err(USAGE.into());
             }
             write_text(Path::new(&out), &library::text(&specs, Path::new("."))?)
+        }
+        "verilog" => {
+            let specs: Vec<&String> = rest.iter().take_while(|a| !a.starts_with("--")).collect();
+            let out = PathBuf::from(option(rest, "--out")?.ok_or(USAGE)?);
+            if specs.is_empty() {
+                return Err(USAGE.into());
+            }
+            for path in specs {
+                let spec = spec::load(Path::new(path)).map_err(|e| e.to_string())?;
+                spec::check(&spec).map_err(|e| e.to_string())?;
+                let text = verilog::text(&spec, path)?;
+                write_text(&out.join(format!("{}.v", spec.cell_name())), &text)?;
+            }
+            Ok(())
         }
         "area" => {
             let run = option(rest, "--run")?.ok_or("area: --run must name the run that makes the table")?;

@@ -19,3 +19,4 @@ pub mod realise;
 pub mod spec;
 pub mod template;
 pub mod util;
+pub mod verilog;

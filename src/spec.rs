@@ -171,7 +171,7 @@ impl Logic {
         }
     }
 
-    fn names(&self, net: &str) -> bool {
+    pub fn names(&self, net: &str) -> bool {
         let mut nets = Vec::new();
         self.nets(&mut nets);
         nets.contains(&net)
