@@ -17,6 +17,7 @@ pub mod netlist;
 pub mod rails;
 pub mod realise;
 pub mod spec;
+pub mod spice_models;
 pub mod template;
 pub mod util;
 pub mod verilog;
