@@ -1,5 +1,6 @@
 //! Yamuk: a generator of double-height asynchronous handshake cells for SKY130.
 
+pub mod arcs;
 pub mod area;
 pub mod block;
 pub mod cdl;
