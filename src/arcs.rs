@@ -59,11 +59,6 @@ impl Cell<'_> {
         next
     }
 
-    /// States the cell rests in: the outputs are their own next state, and no race starts there.
-    fn resting(&self, inputs: u32, outputs: u32) -> bool {
-        self.next(inputs, outputs) == outputs && !self.races_at(inputs, outputs)
-    }
-
     /// Where the outputs settle after one input vector is applied, or None where a race starts
     /// or they do not settle within as many steps as there are output states.
     fn settle(&self, inputs: u32, outputs: u32) -> Option<u32> {
@@ -86,55 +81,127 @@ fn edge(rising: bool) -> Edge {
     if rising { Edge::Rise } else { Edge::Fall }
 }
 
-/// Every arc of the cell: from each rest state, each input is toggled alone, and each output
-/// that settles at the other level gives an arc. Arcs that differ only in the output state they
-/// start from are one arc with all those states.
+impl Cell<'_> {
+    /// Rest states that one input change at a time reaches from every input low, in the order
+    /// they are first reached.
+    fn reachable(&self) -> Vec<(u32, u32)> {
+        let Some(outputs) = self.settle(0, 0) else { return Vec::new() };
+        let mut found = vec![(0, outputs)];
+        let mut next = 0;
+        while next < found.len() {
+            let (inputs, outputs) = found[next];
+            next += 1;
+            for k in 0..self.spec.inputs.len() {
+                let toggled = inputs ^ 1 << k;
+                if let Some(settled) = self.settle(toggled, outputs) {
+                    if !found.contains(&(toggled, settled)) {
+                        found.push((toggled, settled));
+                    }
+                }
+            }
+        }
+        found
+    }
+}
+
+/// Every arc of the cell: from each rest state that the cell reaches from every input low, each
+/// input is toggled alone, and each output that settles at the other level gives an arc. Arcs
+/// that differ only in the output state they start from are one arc with all those states.
 pub fn arcs(spec: &Spec) -> Vec<Arc> {
     let cell = Cell { spec };
     let mut found: Vec<Arc> = Vec::new();
-    for inputs in 0..1u32 << spec.inputs.len() {
-        for outputs in 0..1u32 << spec.outputs.len() {
-            if !cell.resting(inputs, outputs) {
-                continue;
-            }
-            for (i, input) in spec.inputs.iter().enumerate() {
-                let toggled = inputs ^ 1 << i;
-                let Some(settled) = cell.settle(toggled, outputs) else { continue };
-                for (j, output) in spec.outputs.iter().enumerate() {
-                    if (settled ^ outputs) >> j & 1 == 0 {
-                        continue;
-                    }
-                    let when: Vec<(String, bool)> = spec
-                        .inputs
-                        .iter()
-                        .enumerate()
-                        .filter(|&(k, _)| k != i)
-                        .map(|(k, name)| (name.clone(), inputs >> k & 1 == 1))
-                        .collect();
-                    let from: Vec<bool> = (0..spec.outputs.len()).map(|k| outputs >> k & 1 == 1).collect();
-                    let arc = Arc {
-                        input: input.clone(),
-                        input_edge: edge(toggled >> i & 1 == 1),
-                        output: output.clone(),
-                        output_edge: edge(settled >> j & 1 == 1),
-                        when,
-                        from: vec![from.clone()],
-                    };
-                    match found.iter_mut().find(|other| {
-                        other.input == arc.input
-                            && other.input_edge == arc.input_edge
-                            && other.output == arc.output
-                            && other.output_edge == arc.output_edge
-                            && other.when == arc.when
-                    }) {
-                        Some(other) => other.from.push(from),
-                        None => found.push(arc),
-                    }
+    let mut rests = cell.reachable();
+    rests.sort();
+    for (inputs, outputs) in rests {
+        for (i, input) in spec.inputs.iter().enumerate() {
+            let toggled = inputs ^ 1 << i;
+            let Some(settled) = cell.settle(toggled, outputs) else { continue };
+            for (j, output) in spec.outputs.iter().enumerate() {
+                if (settled ^ outputs) >> j & 1 == 0 {
+                    continue;
+                }
+                let when: Vec<(String, bool)> = spec
+                    .inputs
+                    .iter()
+                    .enumerate()
+                    .filter(|&(k, _)| k != i)
+                    .map(|(k, name)| (name.clone(), inputs >> k & 1 == 1))
+                    .collect();
+                let from: Vec<bool> = (0..spec.outputs.len()).map(|k| outputs >> k & 1 == 1).collect();
+                let arc = Arc {
+                    input: input.clone(),
+                    input_edge: edge(toggled >> i & 1 == 1),
+                    output: output.clone(),
+                    output_edge: edge(settled >> j & 1 == 1),
+                    when,
+                    from: vec![from.clone()],
+                };
+                match found.iter_mut().find(|other| {
+                    other.input == arc.input
+                        && other.input_edge == arc.input_edge
+                        && other.output == arc.output
+                        && other.output_edge == arc.output_edge
+                        && other.when == arc.when
+                }) {
+                    Some(other) => other.from.push(from),
+                    None => found.push(arc),
                 }
             }
         }
     }
     found
+}
+
+/// The input vectors that bring the cell from rest with every input low to the state an arc
+/// starts from, one input changed at a time, the shortest such sequence. The last vector is the
+/// arc's own start: the side inputs at their levels and the arc's input before its edge.
+pub fn preparation(spec: &Spec, arc: &Arc, from: &[bool]) -> Option<Vec<Vec<(String, bool)>>> {
+    let cell = Cell { spec };
+    let input = spec.inputs.iter().position(|name| *name == arc.input)?;
+    let mut goal_inputs = 0u32;
+    for (k, name) in spec.inputs.iter().enumerate() {
+        let high = if k == input {
+            arc.input_edge == Edge::Fall
+        } else {
+            arc.when.iter().find(|(net, _)| net == name).map(|(_, high)| *high)?
+        };
+        if high {
+            goal_inputs |= 1 << k;
+        }
+    }
+    let goal_outputs = from.iter().enumerate().fold(0u32, |word, (j, &high)| if high { word | 1 << j } else { word });
+
+    // breadth first over rest states, from all inputs low
+    let start = (0u32, cell.settle(0, 0)?);
+    let mut previous = std::collections::HashMap::new();
+    previous.insert(start, start);
+    let mut queue = std::collections::VecDeque::from([start]);
+    while let Some(state) = queue.pop_front() {
+        if state == (goal_inputs, goal_outputs) {
+            let mut path = vec![state];
+            let mut at = state;
+            while at != start {
+                at = previous[&at];
+                path.push(at);
+            }
+            path.reverse();
+            let vectors = path
+                .iter()
+                .map(|&(inputs, _)| spec.inputs.iter().enumerate().map(|(k, name)| (name.clone(), inputs >> k & 1 == 1)).collect())
+                .collect();
+            return Some(vectors);
+        }
+        for k in 0..spec.inputs.len() {
+            let inputs = state.0 ^ 1 << k;
+            let Some(outputs) = cell.settle(inputs, state.1) else { continue };
+            let next = (inputs, outputs);
+            if !previous.contains_key(&next) {
+                previous.insert(next, state);
+                queue.push_back(next);
+            }
+        }
+    }
+    None
 }
 
 #[cfg(test)]
@@ -194,6 +261,51 @@ mod tests {
             .find(|arc| arc.input == "R1" && arc.output == "G2")
             .unwrap();
         assert_eq!(handover.from, [vec![true, false]]);
+    }
+
+    fn levels(vector: &[(String, bool)]) -> String {
+        vector.iter().map(|(net, high)| format!("{net}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+    }
+
+    #[test]
+    fn every_arc_can_be_reached_from_all_inputs_low() {
+        for cell in ["cells/c2_1.toml", "cells/ac2p_1.toml", "cells/mutex2_1.toml"] {
+            let spec = load(cell);
+            for arc in arcs(&spec) {
+                for from in &arc.from {
+                    let steps = preparation(&spec, &arc, from).unwrap_or_else(|| panic!("{cell}: {arc:?}"));
+                    assert!(steps[0].iter().all(|(_, high)| !high), "{cell}: {arc:?}");
+                    for pair in steps.windows(2) {
+                        let changed = pair[0].iter().zip(&pair[1]).filter(|(a, b)| a != b).count();
+                        assert_eq!(changed, 1, "{cell}: {arc:?}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn mutex_handover_is_prepared_by_granting_r1_and_then_asking_with_r2() {
+        let spec = load("cells/mutex2_1.toml");
+        let arc = arcs(&spec).into_iter().find(|arc| arc.input == "R1" && arc.output == "G2").unwrap();
+        let steps: Vec<String> = preparation(&spec, &arc, &arc.from[0]).unwrap().iter().map(|v| levels(v)).collect();
+        assert_eq!(steps, ["R1=0 R2=0", "R1=1 R2=0", "R1=1 R2=1"]);
+    }
+
+    #[test]
+    fn c_element_fall_is_prepared_from_q_high() {
+        let spec = load("cells/c2_1.toml");
+        let arc = arcs(&spec).into_iter().find(|arc| arc.input == "A" && arc.input_edge == Edge::Fall).unwrap();
+        let steps: Vec<String> = preparation(&spec, &arc, &arc.from[0]).unwrap().iter().map(|v| levels(v)).collect();
+        assert_eq!(steps, ["A=0 B=0", "A=1 B=0", "A=1 B=1", "A=1 B=0"]);
+    }
+
+    #[test]
+    fn an_unreachable_start_has_no_preparation() {
+        let spec = load("cells/mutex2_1.toml");
+        let arc = arcs(&spec).into_iter().find(|arc| arc.input == "R1" && arc.output == "G2").unwrap();
+        // both grants high is no state of the mutex
+        assert_eq!(preparation(&spec, &arc, &[true, true]), None);
     }
 
     #[test]
