@@ -64,7 +64,7 @@ Findings
      - With poly.2 dropped from the SMT writer, z3 and CP-SAT disagreed and the build stopped before drawing, so signoff saw a crash or an old GDS instead of a DRC error.
      - minor
      - The drawing depends on z3's solution and unsat proof alone, and the CP-SAT agreement is a gated step of its own.
-     - The fault tests/faults/poly2_dropped.patch, as two [[fault]] entries of signoff/yamuk.toml: one must fail drc on the cell drawn from z3, the other ``make proofs``.
+     - The fault tests/faults/poly2_dropped.patch, as two [[fault]] entries of signoff/yamuk.toml: one must fail drc on the cell drawn from z3, the other ``make proofs``. Since the runner's cuts grew by two rings (3a2a49c), z3's layout of ac2p_1 under the patch passes drc, so the drc entry is a listed miss on signoff/pending, and only the proof step catches the patch.
    * - R11
      - Yosys in the flow reads every Liberty with ``read_liberty -unit_delay -wb -ignore_miss_func`` and stops on a statetable output written as ``function : "IQ"``, which OpenSTA accepts.
      - minor
