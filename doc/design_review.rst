@@ -130,12 +130,12 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - Caps of 60 s for c2_1 and 180 s for every other central cell take the whole solve stage on two cores for z3 alone.
      - serious
      - The solve stage has 12 minutes and signoff 21, split into 19 for the main run and 2 for the Magic views. c2_1 gets 30 s of z3 on one core and any central cell 90 s, as benchmark figures.
-     - The stage times that ``make`` and ``make check`` print, and ``make bench-solve``. c2r_1 is not within its 90 s yet (pending row yamuk-plan:bench:solve_c2r_1).
+     - The stage times that ``make`` and ``make check`` print, and ``make bench-solve``. c2_1 is within its 30 s (17.7 s at 3a2a49c), and c2_4 (108.6 s), mutex2_1 (362.6 s) and c2r_1 (1464 s, not a library cell yet) are over their 90 s (pending rows yamuk-plan:bench:solve_mutex2_1 and yamuk-plan:bench:solve_c2r_1).
    * - G5
      - Contact spacing alone may set c2_1's width, so with poly.2 dropped the objective gains nothing and drc may pass by chance.
      - serious
      - The planted patch drops a spacing constraint that the width objective exploits on the cell it runs on.
-     - The fault tests/faults/poly2_dropped.patch, which drops poly.2 between pads and their neighbouring gate lines and pads. On c2_1 z3 keeps 5 sites but moves pads against their neighbours, and the drawn cell fails drc (three poly.2 markers in the kit's KLayout deck), and CP-SAT must refuse z3's layout in the proof step. Both are [[fault]] entries of signoff/yamuk.toml.
+     - Not met yet. The fault tests/faults/poly2_dropped.patch drops poly.2 between pads and their neighbouring gate lines and pads, as two [[fault]] entries of signoff/yamuk.toml on ac2p_1: CP-SAT must refuse z3's layout in the proof step, and the drawn cell must fail drc. With the patch every cell stays unsat one site under its least width (local runs at aa94901), so the width objective does not exploit the rule, and since the runner's cuts grew by two rings ac2p_1's layout passes drc. That entry stands on signoff/pending as a listed miss.
 
 Pins and the routed block
 -------------------------
