@@ -135,7 +135,7 @@ A reader of the reworked "Placement and routing model" found five faults in the 
      - Contact spacing alone may set c2_1's width, so with poly.2 dropped the objective gains nothing and drc may pass by chance.
      - serious
      - The planted patch drops a spacing constraint that the width objective exploits on the cell it runs on.
-     - Not met yet. The fault tests/faults/poly2_dropped.patch drops poly.2 between pads and their neighbouring gate lines and pads, as two [[fault]] entries of signoff/yamuk.toml on ac2p_1: CP-SAT must refuse z3's layout in the proof step, and the drawn cell must fail drc. With the patch every cell stays unsat one site under its least width (local runs at aa94901), so the width objective does not exploit the rule, and since the runner's cuts grew by two rings ac2p_1's layout passes drc. That entry stands on signoff/pending as a listed miss.
+     - The fault tests/faults/li1_spacing_dropped.patch keeps the spacing of neighbouring lines for met1 only. ac2p_1 then solves at 4 sites, one under its least width, and its drawing fails drc on li.3 in both of the kit's decks (local run at 9eace99 with the patch). It is a [[fault]] entry of signoff/yamuk.toml. The older fault tests/faults/poly2_dropped.patch drops poly.2 between pads and their neighbouring gate lines and pads, as two entries on ac2p_1: CP-SAT must refuse z3's layout in the proof step, and the drawn cell must fail drc. With that patch every cell stays unsat one site under its least width (local runs at aa94901), so the width objective does not exploit poly.2, and since the runner's cuts grew by two rings ac2p_1's layout passes drc. That entry stands on signoff/pending as a listed miss.
 
 Pins and the routed block
 -------------------------

@@ -24,7 +24,7 @@ make         # builds the default library into build/
 make check   # runs the tests and sign-off
 ```
 
-`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell that has a spec in cells/. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. It also writes signoff's cell list, signoff/yamuk-library.toml, from the specs in cells/ with `yamuk library-list`, so a new spec needs no other edit to be judged. A cell with a hand-written reference CDL in tests/cases is judged against it, and any other against the CDL that the generator writes from its spec in build/cdl. `make check` runs cargo test, the Python tests in solve/tests and block/tests, the rail test of every built cell, the proof step (`make proofs`, below), the test cases that are no library cells (`make cases`: the special_nfet case through signoff's lock, lvs and drc in signoff/yamuk-cases.toml and an ngspice operating point at tt), the mutex's grant overlap at acquisition and handover at tt (`make benches`: sim/mutex_overlap.py on the generator's CDL of mutex2_1, with its grants at 0 and 10 fF), the routed block (`make block`, below) and `signoff run signoff/yamuk.toml`, which judges the GDS and the block. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make verilog` writes each cell's Verilog model into verilog/, a sequential UDP for each output generated from the spec's state functions and races, in the kit's primitive style. The models are committed, and cargo test holds them to what the generator writes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for c2_1 and for two instances kept with the bench cases in tests/cases/bench, a 14-device c2r_1 and the 26-device c2_8. A search that fails prints its reason in place of its table.
+`make` creates the Python environment in .venv, builds the generator, writes the site LEF and builds every cell that has a spec in cells/. Each cell gives build/cdl, build/solve/CELL, build/gds, build/mag and build/lef files. It also writes signoff's cell list, signoff/yamuk-library.toml, from the specs in cells/ with `yamuk library-list`, so a new spec needs no other edit to be judged. A cell with a hand-written reference CDL in tests/cases is judged against it, and any other against the CDL that the generator writes from its spec in build/cdl. `make check` runs cargo test, the Python tests in solve/tests, block/tests and sim/tests, the rail test of every built cell, the proof step (`make proofs`, below), the test cases that are no library cells (`make cases`: the special_nfet case through signoff's lock, lvs and drc in signoff/yamuk-cases.toml and an ngspice operating point at tt), the mutex's grant overlap at acquisition and handover at tt (`make benches`: sim/mutex_overlap.py on the generator's CDL of mutex2_1, with its grants at 0 and 10 fF), the routed block (`make block`, below) and `signoff run signoff/yamuk.toml`, which judges the GDS and the block. It then runs drc, abutment, lvs and the Magic view's fault on the .mag files with `signoff run signoff/yamuk-mag.toml`, and prints signoff/pending. Either run failing fails the check. Every stage prints its time against its budget in minutes. `make verilog` writes each cell's Verilog model into verilog/, a sequential UDP for each output generated from the spec's state functions and races, in the kit's primitive style. The models are committed, and cargo test holds them to what the generator writes. `make redraw` draws every cell again from its last z3 result, without a new solve. `make bench-solve` prints the figures of the z3 search (each width's answer, seconds, rlimit count, rounds of connectivity cuts) for every cell of cells/ and then for two instances kept with the bench cases in tests/cases/bench, a 14-device c2r_1 and the 26-device c2_8. A search that fails prints its reason in place of its table.
 
 ### Routed block
 
