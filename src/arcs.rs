@@ -41,9 +41,7 @@ impl Cell<'_> {
     }
 
     fn races_at(&self, inputs: u32, outputs: u32) -> bool {
-        self.spec.races.iter().any(|race| {
-            race.inputs.iter().chain(&race.from).all(|(net, level)| self.value(inputs, outputs, net) == *level)
-        })
+        self.spec.races.iter().any(|race| race.starts(&|net| self.value(inputs, outputs, net)))
     }
 
     /// The outputs' next state, from the state functions of the new inputs and the outputs
@@ -82,20 +80,21 @@ fn edge(rising: bool) -> Edge {
 }
 
 impl Cell<'_> {
-    /// Rest states that one input change at a time reaches from every input low, in the order
-    /// they are first reached.
-    fn reachable(&self) -> Vec<(u32, u32)> {
+    /// Rest states that one input change at a time reaches from every input low, in the order a
+    /// breadth-first search first reaches them, each with the state it was reached from.
+    fn reachable(&self) -> Vec<((u32, u32), (u32, u32))> {
         let Some(outputs) = self.settle(0, 0) else { return Vec::new() };
-        let mut found = vec![(0, outputs)];
+        let start = (0, outputs);
+        let mut found = vec![(start, start)];
         let mut next = 0;
         while next < found.len() {
-            let (inputs, outputs) = found[next];
+            let (state, _) = found[next];
             next += 1;
             for k in 0..self.spec.inputs.len() {
-                let toggled = inputs ^ 1 << k;
-                if let Some(settled) = self.settle(toggled, outputs) {
-                    if !found.contains(&(toggled, settled)) {
-                        found.push((toggled, settled));
+                let toggled = state.0 ^ 1 << k;
+                if let Some(settled) = self.settle(toggled, state.1) {
+                    if !found.iter().any(|(seen, _)| *seen == (toggled, settled)) {
+                        found.push(((toggled, settled), state));
                     }
                 }
             }
@@ -110,7 +109,7 @@ impl Cell<'_> {
 pub fn arcs(spec: &Spec) -> Vec<Arc> {
     let cell = Cell { spec };
     let mut found: Vec<Arc> = Vec::new();
-    let mut rests = cell.reachable();
+    let mut rests: Vec<(u32, u32)> = cell.reachable().into_iter().map(|(state, _)| state).collect();
     rests.sort();
     for (inputs, outputs) in rests {
         for (i, input) in spec.inputs.iter().enumerate() {
@@ -171,37 +170,21 @@ pub fn preparation(spec: &Spec, arc: &Arc, from: &[bool]) -> Option<Vec<Vec<(Str
     }
     let goal_outputs = from.iter().enumerate().fold(0u32, |word, (j, &high)| if high { word | 1 << j } else { word });
 
-    // breadth first over rest states, from all inputs low
-    let start = (0u32, cell.settle(0, 0)?);
-    let mut previous = std::collections::HashMap::new();
-    previous.insert(start, start);
-    let mut queue = std::collections::VecDeque::from([start]);
-    while let Some(state) = queue.pop_front() {
-        if state == (goal_inputs, goal_outputs) {
-            let mut path = vec![state];
-            let mut at = state;
-            while at != start {
-                at = previous[&at];
-                path.push(at);
-            }
-            path.reverse();
-            let vectors = path
-                .iter()
-                .map(|&(inputs, _)| spec.inputs.iter().enumerate().map(|(k, name)| (name.clone(), inputs >> k & 1 == 1)).collect())
-                .collect();
-            return Some(vectors);
-        }
-        for k in 0..spec.inputs.len() {
-            let inputs = state.0 ^ 1 << k;
-            let Some(outputs) = cell.settle(inputs, state.1) else { continue };
-            let next = (inputs, outputs);
-            if !previous.contains_key(&next) {
-                previous.insert(next, state);
-                queue.push_back(next);
-            }
-        }
+    // back from the start along the search's tree
+    let reached = cell.reachable();
+    let (first, _) = *reached.first()?;
+    let mut at = (goal_inputs, goal_outputs);
+    let mut path = vec![at];
+    while at != first {
+        at = reached.iter().find(|(state, _)| *state == at)?.1;
+        path.push(at);
     }
-    None
+    path.reverse();
+    let vectors = path
+        .iter()
+        .map(|&(inputs, _)| spec.inputs.iter().enumerate().map(|(k, name)| (name.clone(), inputs >> k & 1 == 1)).collect())
+        .collect();
+    Some(vectors)
 }
 
 #[cfg(test)]

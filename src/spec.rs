@@ -77,6 +77,13 @@ pub struct Race {
     pub line: usize,
 }
 
+impl Race {
+    /// Whether the race starts where `value` gives every input and output's level.
+    pub fn starts(&self, value: &dyn Fn(&str) -> bool) -> bool {
+        self.inputs.iter().chain(&self.from).all(|(net, level)| value(net) == *level)
+    }
+}
+
 /// One `Q = expr` line of `state`. Names in `function` are inputs or outputs,
 /// and an output stands for its value before the inputs changed.
 #[derive(Clone, Debug, PartialEq)]
@@ -1008,7 +1015,7 @@ pub fn check(spec: &Spec) -> Result<(), SpecError> {
     let mut reached: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); spec.races.len()];
     let mut started = vec![false; spec.races.len()];
     for (start, settled) in &outcomes {
-        let Some(number) = spec.races.iter().position(|race| matches(*start, &race.inputs) && matches(*start, &race.from)) else {
+        let Some(number) = spec.races.iter().position(|race| race.starts(&|net| model.value(*start, net))) else {
             continue;
         };
         let race = &spec.races[number];
@@ -1054,7 +1061,7 @@ pub fn check(spec: &Spec) -> Result<(), SpecError> {
 
     // Compare with the state functions
     for (start, settled) in outcomes {
-        if spec.races.iter().any(|race| matches(start, &race.inputs) && matches(start, &race.from)) {
+        if spec.races.iter().any(|race| race.starts(&|net| model.value(start, net))) {
             continue;
         }
         for equation in &spec.state {

@@ -43,9 +43,7 @@ fn binary_rows(spec: &Spec, output: &str, inputs: &[String]) -> Result<Vec<Row>,
             word >> position & 1 == 1
         };
         let present = value(output);
-        let raced = spec.races.iter().any(|race| {
-            race.inputs.iter().chain(&race.from).all(|(net, level)| value(net) == *level)
-        });
+        let raced = spec.races.iter().any(|race| race.starts(&value));
         let next = if raced {
             'x'
         } else if equation.function.evaluate(&|net| value(net)) == present {
