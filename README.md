@@ -2,6 +2,8 @@
 
 Yamuk is a library of asynchronous handshake cells for SKY130 (C-elements and a mutex), together with the Rust generator that draws it. A cell starts as a short TOML spec in cells/. The generator writes its CDL, states the transistor placement and in-cell routing as a constraint model, solves it with z3 for the least width in sites and proves that width minimal. It then draws the GDS, Magic and LEF views. Every cell is double height (5.44 µm) on its own site, yamuk_double, and is placed in ordinary sky130_fd_sc_hd rows next to the kit's cells.
 
+The library holds the C-elements c2_1, c2_2, c2_4 and ac2p_1 and the mutex mutex2_1. Each grant of mutex2_1 (G1 and G2) may drive at most 10 fF, pins and wire together. This is its max_capacitance, and the specification's overlap limit holds only up to that load. A grant that must drive more needs a buffer placed next to the cell.
+
 ## Cell specs
 
 A spec in cells/ names the cell's pins, its next-state function, its stages as pull-down and pull-up networks, and its drive (cells/c2_1.toml is the smallest example). The drive is a whole number from 1 to 8, and the cells of the plan use 1, 2, 4 and 8. The last stage is scaled by it and folds into fingers of at most the band height, so at the template's sizing each of its devices has as many fingers as the drive. No device of any stage may fold into more than 8 fingers. The layout model grows with the square of the device count, and the solve stage's budget is planned for cells up to c2_8, whose 26 devices are the most in the plan. So a larger drive or a wider device is refused when the spec is read, with the file, the line and the reason, before anything is written.
